@@ -1,0 +1,98 @@
+* trefa ac: mid-band gain and both corners at every HPSEL code
+.include "../spice/trefa_channel.spice"
+
+* ============================================================================
+* Supply, reference and select pins
+* ============================================================================
+vdd    vdd   0     {vdd}
+iref   vdd   iref  20n
+vhs0   hs0   0     0
+vhs1   hs1   0     0
+rhs0   hs0   hsel0 10k
+rhs1   hs1   hsel1 10k
+
+* ============================================================================
+* Electrodes, Randles model
+* ============================================================================
+vsp    sp    0     dc 0  ac 0.5
+vsn    sn    0     dc 0  ac -0.5
+rsp    sp    ep    12.3k
+rpp    ep    inp   17G
+cpp    ep    inp   205n
+rsn    sn    en    12.3k
+rpn    en    inn   17G
+cpn    en    inn   205n
+
+* ============================================================================
+* Channel and ADC load
+* ============================================================================
+xdut   inp   inn   outp  outn  hsel0  hsel1  iref  vdd  0  trefa_channel
+cadcp  outp  0     1p
+cadcn  outn  0     1p
+
+.control
+set num_threads=1
+save outp outn vdd xdut.gp xdut.gn xdut.vcm
+
+* ============================================================================
+* Operating point, HPSEL 00
+* ============================================================================
+op
+let vpr_p_mv = (v(xdut.gp) - v(outn))*1000
+let vpr_n_mv = (v(xdut.gn) - v(outp))*1000
+let vcm_v    = v(xdut.vcm)
+let vocm_v   = (v(outp) + v(outn))/2
+echo "vpr_p_mv = $&vpr_p_mv"
+echo "vpr_n_mv = $&vpr_n_mv"
+echo "vcm_v = $&vcm_v"
+echo "vocm_v = $&vocm_v"
+let vdd_v = v(vdd)
+set vdd_level = "$&vdd_v"
+
+* ============================================================================
+* Gain and corners, HPSEL 00
+* ============================================================================
+ac dec 40 0.01 100k
+let gain = db(v(outp) - v(outn))
+meas ac gain_20hz_db find gain at=20
+meas ac gain_peak_db max gain
+let gain_3db = gain_peak_db - 3
+meas ac f_lower_hz when gain=gain_3db rise=1
+meas ac f_upper_hz when gain=gain_3db fall=1
+echo "gain_20hz_db = $&gain_20hz_db"
+echo "f_lower_hz = $&f_lower_hz"
+echo "f_upper_hz = $&f_upper_hz"
+
+* ============================================================================
+* Lower corner at the other codes
+* ============================================================================
+alter vhs0 dc = $vdd_level
+op
+ac dec 40 0.01 100k
+let gain = db(v(outp) - v(outn))
+meas ac peak_01 max gain
+let gain_3db = peak_01 - 3
+meas ac f_lower_01_hz when gain=gain_3db rise=1
+echo "f_lower_01_hz = $&f_lower_01_hz"
+
+alter vhs0 dc = 0
+alter vhs1 dc = $vdd_level
+op
+ac dec 40 0.01 100k
+let gain = db(v(outp) - v(outn))
+meas ac peak_10 max gain
+let gain_3db = peak_10 - 3
+meas ac f_lower_10_hz when gain=gain_3db rise=1
+echo "f_lower_10_hz = $&f_lower_10_hz"
+
+alter vhs0 dc = $vdd_level
+op
+ac dec 40 0.01 100k
+let gain = db(v(outp) - v(outn))
+meas ac peak_11 max gain
+let gain_3db = peak_11 - 3
+meas ac f_lower_11_hz when gain=gain_3db rise=1
+echo "f_lower_11_hz = $&f_lower_11_hz"
+.endc
+
+.end

@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------
+* trefa_ota.spice   Self-cascode OTA with common-mode feedback
+* ----------------------------------------------------------------------------
+
+.subckt trefa_ota GP GN OUTP OUTN VCMFB IBP VDD VSS
+
+* ============================================================================
+* Tail
+* ============================================================================
+* Ten copies of the 20 nA bias master, as one composite of the same L.
+xtail_b  tail_m  IBP  VDD   VDD   sg13_lv_pmos  w=20u  l=10u  ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
+xtail_t  tail    IBP  tail_m  VDD sg13_lv_pmos  w=20u  l=1u   ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
+
+* ============================================================================
+* Input pair, hv composites
+* ============================================================================
+* Thick oxide keeps the gate current below the femtoamps that the
+* pseudo-resistors can carry. W/L of 20 holds VSG near 0.65 V at slow_cold.
+* The top device is twice as short, so the bottom one runs in triode.
+xinp_b  inp_m  GP  tail   tail  sg13_hv_pmos  w=40u  l=2u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
+xinp_t  OUTN   GP  inp_m  tail  sg13_hv_pmos  w=40u  l=1u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
+xinn_b  inn_m  GN  tail   tail  sg13_hv_pmos  w=40u  l=2u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
+xinn_t  OUTP   GN  inn_m  tail  sg13_hv_pmos  w=40u  l=1u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
+
+* ============================================================================
+* Loads, NMOS composites on VCMFB
+* ============================================================================
+* Thick-oxide devices, because the thin-oxide NMOS reaches a gm/gds of only
+* 30 to 60 in weak inversion. A 4 um top over a 1:8 W/L ratio gives each load
+* about 1.7 GOhm at 0.27 V (slow_cold), and 256 um2 of bottom gate keeps its
+* flicker under that of the input pair. Five times the CMFB diode: 100 nA.
+xldp_b  ldp_m  VCMFB  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=2  as=1.4p  ad=1.4p  ps=10u  pd=10u
+xldp_t  OUTN   VCMFB  ldp_m  VSS  sg13_hv_nmos  w=16u  l=4u   ng=2  as=2.7p  ad=2.7p  ps=18u  pd=18u
+xldn_b  ldn_m  VCMFB  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=2  as=1.4p  ad=1.4p  ps=10u  pd=10u
+xldn_t  OUTP   VCMFB  ldn_m  VSS  sg13_hv_nmos  w=16u  l=4u   ng=2  as=2.7p  ad=2.7p  ps=18u  pd=18u
+
+* ============================================================================
+* Load diode, VCMFB
+* ============================================================================
+* The CMFB pair drains feed this diode through the VCMFB pin, which leaves a
+* current-driven break point for the common-mode loop. A fifth of each load.
+xdio_b  dio_m  VCMFB  VSS    VSS  sg13_hv_nmos  w=1.6u  l=32u  as=0.55p  ad=0.55p  ps=3.9u  pd=3.9u
+xdio_t  VCMFB  VCMFB  dio_m  VSS  sg13_hv_nmos  w=3.2u  l=4u   as=1.1p   ad=1.1p   ps=7.1u  pd=7.1u
+
+* ============================================================================
+* Band-limiting capacitors
+* ============================================================================
+* Four 2.4 pF units a side, with the 1 pF ADC load, set the upper corner.
+xclp1  OUTP  VSS  cap_cmim  w=40u  l=40u
+xclp2  OUTP  VSS  cap_cmim  w=40u  l=40u
+xclp3  OUTP  VSS  cap_cmim  w=40u  l=40u
+xclp4  OUTP  VSS  cap_cmim  w=40u  l=40u
+xcln1  OUTN  VSS  cap_cmim  w=40u  l=40u
+xcln2  OUTN  VSS  cap_cmim  w=40u  l=40u
+xcln3  OUTN  VSS  cap_cmim  w=40u  l=40u
+xcln4  OUTN  VSS  cap_cmim  w=40u  l=40u
+
+* Wire loads, removed once drawn
+cw_gp     GP     VSS  10f
+cw_gn     GN     VSS  10f
+cw_outp   OUTP   VSS  20f
+cw_outn   OUTN   VSS  20f
+cw_tail   tail   VSS  10f
+cw_vcmfb  VCMFB  VSS  10f
+
+.ends trefa_ota
