@@ -1,34 +1,14 @@
 * trefa ac: mid-band gain and both corners at every HPSEL code
-.include "../spice/trefa_channel.spice"
+.include "fixture.spice"
 
 * ============================================================================
-* Supply, reference and select pins
+* Sources
 * ============================================================================
 vdd    vdd   0     {vdd}
-iref   vdd   iref  20n
 vhs0   hs0   0     0
 vhs1   hs1   0     0
-rhs0   hs0   hsel0 10k
-rhs1   hs1   hsel1 10k
-
-* ============================================================================
-* Electrodes, Randles model
-* ============================================================================
 vsp    sp    0     dc 0  ac 0.5
 vsn    sn    0     dc 0  ac -0.5
-rsp    sp    ep    12.3k
-rpp    ep    inp   17G
-cpp    ep    inp   205n
-rsn    sn    en    12.3k
-rpn    en    inn   17G
-cpn    en    inn   205n
-
-* ============================================================================
-* Channel and ADC load
-* ============================================================================
-xdut   inp   inn   outp  outn  hsel0  hsel1  iref  vdd  0  trefa_channel
-cadcp  outp  0     1p
-cadcn  outn  0     1p
 
 .control
 set num_threads=1

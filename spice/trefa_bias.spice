@@ -45,8 +45,8 @@ xvc_b   vc_m   IBP   VDD   VDD  sg13_lv_pmos  w=2u    l=10u  as=0.7p   ad=0.7p  
 xvc_t   vy     IBP   vc_m  VDD  sg13_lv_pmos  w=2u    l=1u   as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xvb     VSS    vx    vy    vy   sg13_lv_pmos  w=20u   l=2u   as=6.8p   ad=6.8p   ps=41u   pd=41u
 
-xvh_b   vh_m   VCM   vy    vy   sg13_hv_pmos  w=4u    l=2u    as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xvh_t   VCM    VCM   vh_m  vy   sg13_hv_pmos  w=4u    l=0.5u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
+xvh_b   vh_m   VCM   vy    vy   sg13_hv_pmos  w=8u    l=4u   as=2.7p   ad=2.7p   ps=17u   pd=17u
+xvh_t   VCM    VCM   vh_m  vy   sg13_hv_pmos  w=8u    l=2u   as=2.7p   ad=2.7p   ps=17u   pd=17u
 xsh_b   sh_m   IREF  VSS   VSS  sg13_lv_nmos  w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.7u  pd=2.7u
 xsh_t   VCM    IREF  sh_m  VSS  sg13_lv_nmos  w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.7u  pd=2.7u
 

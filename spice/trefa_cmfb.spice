@@ -18,14 +18,14 @@ xtb_t  sb    IBPC  tb_m  VDD  sg13_lv_pmos  w=2u  l=1u   as=0.7p  ad=0.7p  ps=4.
 * A tenth of an OTA input composite at a tenth of its current. The pair
 * sources then sit at the OTA tail level, so these tails keep the same
 * 8 UT, and the pair drains leave room for the 0.7 V VCMFB diode.
-xpa_ob  pa_om  OUTP  sa     sa  sg13_hv_pmos  w=4u  l=2u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpa_ot  VSS    OUTP  pa_om  sa  sg13_hv_pmos  w=4u  l=1u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpa_rb  pa_rm  VCM   sa     sa  sg13_hv_pmos  w=4u  l=2u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpa_rt  VCMFB  VCM   pa_rm  sa  sg13_hv_pmos  w=4u  l=1u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpb_ob  pb_om  OUTN  sb     sb  sg13_hv_pmos  w=4u  l=2u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpb_ot  VSS    OUTN  pb_om  sb  sg13_hv_pmos  w=4u  l=1u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpb_rb  pb_rm  VCM   sb     sb  sg13_hv_pmos  w=4u  l=2u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xpb_rt  VCMFB  VCM   pb_rm  sb  sg13_hv_pmos  w=4u  l=1u  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
+xpa_ob  pa_om  OUTP  sa     sa  sg13_hv_pmos  w=8u  l=4u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpa_ot  VSS    OUTP  pa_om  sa  sg13_hv_pmos  w=8u  l=2u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpa_rb  pa_rm  VCM   sa     sa  sg13_hv_pmos  w=8u  l=4u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpa_rt  VCMFB  VCM   pa_rm  sa  sg13_hv_pmos  w=8u  l=2u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpb_ob  pb_om  OUTN  sb     sb  sg13_hv_pmos  w=8u  l=4u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpb_ot  VSS    OUTN  pb_om  sb  sg13_hv_pmos  w=8u  l=2u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpb_rb  pb_rm  VCM   sb     sb  sg13_hv_pmos  w=8u  l=4u  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xpb_rt  VCMFB  VCM   pb_rm  sb  sg13_hv_pmos  w=8u  l=2u  as=2.7p  ad=2.7p  ps=17u  pd=17u
 
 * Wire loads, removed once drawn
 cw_sa     sa     VSS  5f

@@ -15,12 +15,13 @@ xtail_t  tail    IBP  tail_m  VDD sg13_lv_pmos  w=20u  l=1u   ng=2  as=3.6p  ad=
 * Input pair, hv composites
 * ============================================================================
 * Thick oxide keeps the gate current below the femtoamps that the
-* pseudo-resistors can carry. W/L of 20 holds VSG near 0.65 V at slow_cold.
-* The top device is twice as short, so the bottom one runs in triode.
-xinp_b  inp_m  GP  tail   tail  sg13_hv_pmos  w=40u  l=2u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
-xinp_t  OUTN   GP  inp_m  tail  sg13_hv_pmos  w=40u  l=1u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
-xinn_b  inn_m  GN  tail   tail  sg13_hv_pmos  w=40u  l=2u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
-xinn_t  OUTP   GN  inn_m  tail  sg13_hv_pmos  w=40u  l=1u    ng=4  as=6.8p  ad=6.8p  ps=44u  pd=44u
+* pseudo-resistors can carry. W/L of 20 holds VSG near 0.65 V at slow_cold,
+* and 320 um2 of bottom gate sets the flicker floor. The top device is twice
+* as short, so the bottom one runs in triode.
+xinp_b  inp_m  GP  tail   tail  sg13_hv_pmos  w=80u  l=4u  ng=8  as=14p  ad=14p  ps=88u  pd=88u
+xinp_t  OUTN   GP  inp_m  tail  sg13_hv_pmos  w=80u  l=2u  ng=8  as=14p  ad=14p  ps=88u  pd=88u
+xinn_b  inn_m  GN  tail   tail  sg13_hv_pmos  w=80u  l=4u  ng=8  as=14p  ad=14p  ps=88u  pd=88u
+xinn_t  OUTP   GN  inn_m  tail  sg13_hv_pmos  w=80u  l=2u  ng=8  as=14p  ad=14p  ps=88u  pd=88u
 
 * ============================================================================
 * Loads, NMOS composites on VCMFB

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile   TREFA channel: main job, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/trefa.toml
+SIGNOFF := signoff
+
+.PHONY: all tone caps test unit signoff pending clean
+
+all: tone
+
+# ============================================================================
+# Main job
+# ============================================================================
+tone:
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0
+
+# ============================================================================
+# Generated netlists
+# ============================================================================
+caps: spice/trefa_caps.spice
+
+spice/trefa_caps.spice: spice/make_caps.py
+	$(PYTHON) spice/make_caps.py $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: pending
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* fixture.spice   Electrodes, channel and loads shared by the benches
+* ----------------------------------------------------------------------------
+* The including deck drives sp, sn, hs0, hs1 and vdd.
+
+.include "../spice/trefa_channel.spice"
+
+* ============================================================================
+* Electrodes, Randles model
+* ============================================================================
+rsp    sp    ep     12.3k
+rpp    ep    inp    17G
+cpp    ep    inp    205n
+rsn    sn    en     12.3k
+rpn    en    inn    17G
+cpn    en    inn    205n
+
+* ============================================================================
+* Reference current and select pins
+* ============================================================================
+iref   vdd   iref   20n
+rhs0   hs0   hsel0  10k
+rhs1   hs1   hsel1  10k
+
+* ============================================================================
+* Channel and ADC load
+* ============================================================================
+xdut   inp   inn    outp  outn  hsel0  hsel1  iref  vdd  0  trefa_channel
+cadcp  outp  0      1p
+cadcn  outn  0      1p

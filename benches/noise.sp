@@ -1,0 +1,30 @@
+* trefa noise: input-referred noise over 1 to 200 Hz, electrodes included
+.include "fixture.spice"
+
+* ============================================================================
+* Sources
+* ============================================================================
+* The differential source floats on sn, so one source drives both electrodes.
+vdd    vdd   0     {vdd}
+vhs0   hs0   0     0
+vhs1   hs1   0     0
+vin    sp    sn    dc 0  ac 1
+vref   sn    0     0
+
+.control
+set num_threads=1
+op
+
+* ============================================================================
+* Integrated noise
+* ============================================================================
+noise v(outp, outn) vin dec 20 1 200 1
+setplot noise2
+let vn_in_uvrms = inoise_total*1e6
+let vn_out_uvrms = onoise_total*1e6
+echo "vn_in_uvrms = $&vn_in_uvrms"
+echo "vn_out_uvrms = $&vn_out_uvrms"
+display
+.endc
+
+.end
