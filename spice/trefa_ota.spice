@@ -46,15 +46,16 @@ xdio_t  VCMFB  VCMFB  dio_m  VSS  sg13_hv_nmos  w=3.2u  l=4u   as=1.1p   ad=1.1p
 * ============================================================================
 * Band-limiting capacitors
 * ============================================================================
-* Four 2.4 pF units a side, with the 1 pF ADC load, set the upper corner.
-xclp1  OUTP  VSS  cap_cmim  w=40u  l=40u
-xclp2  OUTP  VSS  cap_cmim  w=40u  l=40u
-xclp3  OUTP  VSS  cap_cmim  w=40u  l=40u
-xclp4  OUTP  VSS  cap_cmim  w=40u  l=40u
-xcln1  OUTN  VSS  cap_cmim  w=40u  l=40u
-xcln2  OUTN  VSS  cap_cmim  w=40u  l=40u
-xcln3  OUTN  VSS  cap_cmim  w=40u  l=40u
-xcln4  OUTN  VSS  cap_cmim  w=40u  l=40u
+* Four 2.2 pF units a side, with the 1 pF ADC load and the 1 pF CMFB
+* feedforward capacitor, set the upper corner.
+xclp1  OUTP  VSS  cap_cmim  w=38u  l=38u
+xclp2  OUTP  VSS  cap_cmim  w=38u  l=38u
+xclp3  OUTP  VSS  cap_cmim  w=38u  l=38u
+xclp4  OUTP  VSS  cap_cmim  w=38u  l=38u
+xcln1  OUTN  VSS  cap_cmim  w=38u  l=38u
+xcln2  OUTN  VSS  cap_cmim  w=38u  l=38u
+xcln3  OUTN  VSS  cap_cmim  w=38u  l=38u
+xcln4  OUTN  VSS  cap_cmim  w=38u  l=38u
 
 * Wire loads, removed once drawn
 cw_gp     GP     VSS  10f
