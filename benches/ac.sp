@@ -12,7 +12,7 @@ vsn    sn    0     dc 0  ac -0.5
 
 .control
 set num_threads=1
-save outp outn vdd xdut.gp xdut.gn xdut.vcm
+save outp outn vdd xdut.gp xdut.gn xdut.vcm xdut.xota.tail
 
 * ============================================================================
 * Operating point, HPSEL 00
@@ -25,7 +25,9 @@ let vocm_v   = (v(outp) + v(outn))/2
 echo "vpr_p_mv = $&vpr_p_mv"
 echo "vpr_n_mv = $&vpr_n_mv"
 echo "vcm_v = $&vcm_v"
+let tail_vsd_mv = (v(vdd) - v(xdut.xota.tail))*1000
 echo "vocm_v = $&vocm_v"
+echo "tail_vsd_mv = $&tail_vsd_mv"
 let vdd_v = v(vdd)
 set vdd_level = "$&vdd_v"
 
@@ -67,6 +69,10 @@ echo "f_lower_10_hz = $&f_lower_10_hz"
 
 alter vhs0 dc = $vdd_level
 op
+let vcm_v_11 = v(xdut.vcm)
+let tail_vsd_mv_11 = (v(vdd) - v(xdut.xota.tail))*1000
+echo "vcm_v_11 = $&vcm_v_11"
+echo "tail_vsd_mv_11 = $&tail_vsd_mv_11"
 ac dec 40 0.01 100k
 let gain = db(v(outp) - v(outn))
 meas ac peak_11 max gain

@@ -1,0 +1,89 @@
+* trefa startup: settling after a supply ramp from zero, and gain after it
+.include "fixture.spice"
+
+* ============================================================================
+* Sources
+* ============================================================================
+* The DC value serves the operating point only; every transient starts from
+* zero on the ramp. The ramp, the input DC level and the tone start are
+* altered between starts.
+vdd    vdd   0     dc {vdd}  pwl(0 0 100u {vdd})
+vhs0   hs0   0     0
+vhs1   hs1   0     0
+vdc    dc    0     0
+vdp    sp    dc    dc 0  sin(0 0.5m 10 300.1m)
+vdn    sn    dc    dc 0  sin(0 -0.5m 10 300.1m)
+
+.control
+set num_threads=1
+save outp outn vdd xdut.gp xdut.gn
+
+* ============================================================================
+* Final values from the operating point
+* ============================================================================
+* The targets come from a separate operating point, never from the end of the
+* transient: inputs that creep on femtoamps look settled within any short run.
+op
+let final_vocm = (v(outp) + v(outn))/2
+let final_vpr_p = v(xdut.gp) - v(outn)
+let final_vpr_n = v(xdut.gn) - v(outp)
+let final_vdd = v(vdd)
+set final_plot = $curplot
+set vdd_level = "$&final_vdd"
+echo "final_vocm_v = $&final_vocm"
+
+* ============================================================================
+* Three starts
+* ============================================================================
+* 1: 100 us ramp, inputs at 0 V; 2: 100 us ramp, inputs at VDD;
+* 3: 100 ms ramp, inputs at 0 V. Times count from the end of the ramp. A
+* start still outside 10 mV at the end of its 300 ms window prints 300, a
+* lower bound.
+foreach start 1 2 3
+  if $start = 2
+    alter vdc dc = $vdd_level
+  end
+  if $start = 3
+    alter vdc dc = 0
+    alter @vdd[pwl] = [ 0 0 100m $vdd_level ]
+    alter @vdp[sin] = [ 0 0.5m 10 400.1m ]
+    alter @vdn[sin] = [ 0 -0.5m 10 400.1m ]
+    tran 50u 500.1m 0 50u uic
+    let ramp_end = 100m
+  else
+    tran 50u 400.1m 0 50u uic
+    let ramp_end = 100u
+  end
+  let tone_start = ramp_end + 300m
+  set tone_at = "$&tone_start"
+
+  * Settling of the common mode and both pseudo-resistor voltages
+  let error_cm = abs((v(outp) + v(outn))/2 - {$final_plot}.final_vocm)
+  let error_p = abs(v(xdut.gp) - v(outn) - {$final_plot}.final_vpr_p)
+  let error_n = abs(v(xdut.gn) - v(outp) - {$final_plot}.final_vpr_n)
+  let error_pn = error_p*(error_p ge error_n) + error_n*(error_n gt error_p)
+  let error = error_cm*(error_cm ge error_pn) + error_pn*(error_pn gt error_cm)
+  let outside = (error gt 10m)*(time lt tone_start)
+  let last_out = vecmax(time*outside)
+  let settle_ms = (last_out - ramp_end)*1000
+  if last_out lt ramp_end
+    let settle_ms = 0
+  end
+  echo "settle_ms = $&settle_ms"
+  echo "settle_ms_start$start = $&settle_ms"
+
+  * Gain of the 10 Hz tone over its first whole period
+  linearize outp outn
+  let vout = v(outp) - v(outn)
+  let in_tone = (time ge $tone_at)*(time le $tone_at + 100m)
+  let phase10 = 2*pi*10*(time - $tone_at)
+  let share = mean(in_tone)
+  let out_sin = mean(vout*sin(phase10)*in_tone)/share
+  let out_cos = mean(vout*cos(phase10)*in_tone)/share
+  let gain_after_start_db = db(2*sqrt(out_sin^2 + out_cos^2)/1m)
+  echo "gain_after_start_db = $&gain_after_start_db"
+  echo "gain_after_start_db_start$start = $&gain_after_start_db"
+end
+.endc
+
+.end
