@@ -13,6 +13,7 @@ vsn    sn    0     dc 0  ac -0.5
 .control
 set num_threads=1
 save outp outn vdd xdut.gp xdut.gn xdut.vcm xdut.xota.tail
+save @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]
 
 * ============================================================================
 * Operating point, HPSEL 00
@@ -24,6 +25,10 @@ let vcm_v    = v(xdut.vcm)
 let vocm_v   = (v(outp) + v(outn))/2
 echo "vpr_p_mv = $&vpr_p_mv"
 echo "vpr_n_mv = $&vpr_n_mv"
+let ipr_p_fa = @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids]*1e15
+let ipr_n_fa = @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]*1e15
+echo "ipr_p_fa = $&ipr_p_fa"
+echo "ipr_n_fa = $&ipr_n_fa"
 echo "vcm_v = $&vcm_v"
 let tail_vsd_mv = (v(vdd) - v(xdut.xota.tail))*1000
 echo "vocm_v = $&vocm_v"

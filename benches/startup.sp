@@ -16,7 +16,7 @@ vdn    sn    dc    dc 0  sin(0 -0.5m 10 300.1m)
 
 .control
 set num_threads=1
-save outp outn vdd xdut.gp xdut.gn
+save outp outn vdd xdut.gp xdut.gn xdut.xpr.fast
 
 * ============================================================================
 * Final values from the operating point
@@ -31,6 +31,10 @@ let final_vdd = v(vdd)
 set final_plot = $curplot
 set vdd_level = "$&final_vdd"
 echo "final_vocm_v = $&final_vocm"
+
+* The femtoamp tolerance that the operating point needs makes the transient
+* from zero crawl for minutes, so the starts run with the usual one.
+option abstol=1e-12
 
 * ============================================================================
 * Three starts
@@ -57,12 +61,14 @@ foreach start 1 2 3
   let tone_start = ramp_end + 300m
   set tone_at = "$&tone_start"
 
-  * Settling of the common mode and both pseudo-resistor voltages
+  * Settling of the common mode and both pseudo-resistor voltages, counted
+  * only once the fast settle has let go
   let error_cm = abs((v(outp) + v(outn))/2 - {$final_plot}.final_vocm)
   let error_p = abs(v(xdut.gp) - v(outn) - {$final_plot}.final_vpr_p)
   let error_n = abs(v(xdut.gn) - v(outp) - {$final_plot}.final_vpr_n)
   let error_pn = error_p*(error_p ge error_n) + error_n*(error_n gt error_p)
   let error = error_cm*(error_cm ge error_pn) + error_pn*(error_pn gt error_cm)
+  let error = error + (v(xdut.xpr.fast) gt 0.5*v(vdd))
   let outside = (error gt 10m)*(time lt tone_start)
   let last_out = vecmax(time*outside)
   let settle_ms = (last_out - ramp_end)*1000

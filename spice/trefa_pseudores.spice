@@ -1,0 +1,124 @@
+* ----------------------------------------------------------------------------
+* trefa_pseudores.spice   Pseudo-resistors with replica gate bias
+* ----------------------------------------------------------------------------
+
+.subckt trefa_pseudores GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 VDD VSS
+
+* ============================================================================
+* Pseudo-resistors
+* ============================================================================
+* Thick-oxide devices, because lv gate tunnelling at fast_hot is several
+* times the 30 fA allowed at GP and GN. Each well is tied to the middle node,
+* so the drain junctions at GP, GN and the outputs sit at zero bias.
+xrp1  GP     vgpr    midp   midp  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrp2  OUTN   vgpr    midp   midp  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrn1  GN     vgpr    midn   midn  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrn2  OUTP   vgpr    midn   midn  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+
+* ============================================================================
+* Replica current
+* ============================================================================
+* Input diode for IREP, 312 pA per unit device
+xmp0  IREP   IREP    VDD    VDD   sg13_hv_pmos  w=8u     l=4u            as=2.72p    ad=2.72p    ps=16.68u   pd=16.68u
+xmp1  nbias  IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+
+* NMOS units of 19.5 pA
+xmn0  nbias  nbias   VSS    VSS   sg13_hv_nmos  w=8u     l=4u            as=2.72p    ad=2.72p    ps=16.68u   pd=16.68u
+
+* Code legs of 1, 3, 15 and 45 units give 1, 4, 16 and 64
+xmc0  pcode  nbias   VSS    VSS   sg13_hv_nmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmc1  leg1   nbias   VSS    VSS   sg13_hv_nmos  w=1.5u   l=4u            as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
+xms1  pcode  HPSEL0  leg1   VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmc2  leg2   nbias   VSS    VSS   sg13_hv_nmos  w=7.5u   l=4u            as=2.55p    ad=2.55p    ps=15.68u   pd=15.68u
+xms2  pcode  HPSEL1  leg2   VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmc3  leg3   nbias   VSS    VSS   sg13_hv_nmos  w=22.5u  l=4u            as=7.65p    ad=7.65p    ps=45.68u   pd=45.68u
+xms3  leg3b  HPSEL1  leg3   VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xms4  pcode  HPSEL0  leg3b  VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+
+* Divide by eight into the replica source
+xmp2  pcode  pcode   VDD    VDD   sg13_hv_pmos  w=4u     l=4u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+xmp3  vsrc   pcode   VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+
+* ============================================================================
+* Replica and gate loop
+* ============================================================================
+* Replica of one pseudo-resistor device, 160 fingers of the same width
+xmr   vdrn   vgpr    vsrc   vsrc  sg13_hv_pmos  w=64u    l=0.5u  ng=160  as=12.312p  ad=12.312p  ps=126.36u  pd=126.36u
+
+* Self-cascode holds the replica drain 3 to 4 UT below its source, because
+* it is 12 times stronger and sits in a well of its own.
+xmk   VSS    vgpr    vdrn   vdrn  sg13_hv_pmos  w=768u   l=0.5u  ng=64   as=150.48p  ad=150.48p  ps=817.08u  pd=817.08u
+
+* Amplifier holds vsrc at VCM through vgpr
+xmt   tail   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xma   amir   VCM     tail   tail  sg13_hv_pmos  w=4u     l=2u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+xmb   vgpr   vsrc    tail   tail  sg13_hv_pmos  w=4u     l=2u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+xml1  amir   amir    VSS    VSS   sg13_hv_nmos  w=2u     l=4u            as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+xml2  vgpr   amir    VSS    VSS   sg13_hv_nmos  w=2u     l=4u            as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+
+* ============================================================================
+* Power-on fast settle
+* ============================================================================
+* Supply detector
+* The trip follows the hv thresholds (0.81 V at tt, 1.0 V at slow_cold), so the
+* timer is held until the VCM stack can regulate.
+xmd1  det    det     VDD    VDD   sg13_hv_pmos  w=0.5u   l=8u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmd3  det    nbias   VSS    VSS   sg13_hv_nmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+
+* Timer reset while the supply is low
+xmq1  rst    IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=12u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmq2  rst    det     VSS    VSS   sg13_hv_nmos  w=1u     l=4u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xmq3  tmr    rst     VSS    VSS   sg13_hv_nmos  w=1u     l=1u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+
+* Timer capacitor, charged with about 50 pA
+xmq4  tmr    IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=24u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xct   tmr  VSS  cap_cmim  w=40u  l=40u
+
+* Timer reset while the supply still rises
+* The displacement current of xcr1 and xcr2 beyond one 19.5 pA unit flows in
+* the diode xrd, and xrm mirrors it four times onto the timer. Any ramp
+* faster than about 4 V/s (a 100 ms ramp is 13 V/s) so holds the timer until
+* the supply, and with it VCM, has stopped moving. The detector alone would
+* let go at 0.5 V on a slow ramp at fast_hot.
+xcr1  VDD  rise  cap_cmim  w=40u  l=40u
+xcr2  VDD  rise  cap_cmim  w=40u  l=40u
+xrd   rise   rise    VSS    VSS   sg13_hv_nmos  w=1u     l=4u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xrs   rise   nbias   VSS    VSS   sg13_hv_nmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xrm   tmr    rise    VSS    VSS   sg13_hv_nmos  w=4u     l=4u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+
+* Pull vgpr low until the timer trips
+* Every low-current device is thick oxide, because lv NMOS leaks nanoamps at
+* fast_hot with its gate at zero.
+xmq5  fast   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=12u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmq6  fast   tmr     VSS    VSS   sg13_hv_nmos  w=1u     l=1u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xmq7  vgpr   fast    VSS    VSS   sg13_hv_nmos  w=2u     l=0.5u          as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+
+* Settle switches across the pseudo-resistors
+* A pseudo-resistor with its gate at VSS still gives about 1 GOhm, a 40 ms
+* time constant on Cin. These switches take GP and GN to the outputs within
+* microseconds. Off, their gates sit at VSS, below both terminals.
+xsp   GP     fast    OUTN   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+
+* Wire loads, removed once drawn
+cw_midp   midp   VSS  2f
+cw_midn   midn   VSS  2f
+cw_vgpr   vgpr   VSS  10f
+cw_irep   IREP   VSS  5f
+cw_nbias  nbias  VSS  5f
+cw_pcode  pcode  VSS  5f
+cw_leg1   leg1   VSS  1f
+cw_leg2   leg2   VSS  1f
+cw_leg3   leg3   VSS  1f
+cw_leg3b  leg3b  VSS  1f
+cw_vsrc   vsrc   VSS  3f
+cw_vdrn   vdrn   VSS  3f
+cw_tail   tail   VSS  2f
+cw_amir   amir   VSS  2f
+cw_det    det    VSS  2f
+cw_rst    rst    VSS  2f
+cw_tmr    tmr    VSS  3f
+cw_rise   rise   VSS  2f
+cw_fast   fast   VSS  2f
+
+.ends trefa_pseudores
