@@ -76,3 +76,46 @@ The loop bench gave 51 degrees at tt and 50 degrees at fast_hot, set by the
 pole at VCMFB (diode against the load gates). A 1 pF feedforward capacitor
 from each output to VCMFB raised it to 68 degrees at tt at no cost in
 current. The band-limiting capacitors were reduced by the same amount.
+
+9. Thin-oxide pseudo-resistors leak into GP
+===========================================
+
+A 0.15/0.5 um sg13_lv_pmos pseudo-resistor leaked 75 to 110 fA of gate
+current at fast_hot, against 30 fA allowed at GP. The pseudo-resistors and
+every low-current device of trefa_pseudores are thick oxide, and the
+current through each pseudo-resistor is now 1.4 fA at fast_hot.
+
+10. Fast settle too weak to settle the inputs
+=============================================
+
+With the pseudo-resistor gates pulled to VSS the fast settle still left about
+1 GOhm, a 40 ms time constant on Cin, and the startup bench found GP 234 mV
+from its final value after the 12 ms window. Thick-oxide NMOS switches, on
+only during the window, now take GP and GN to the outputs in under 1 ms.
+
+11. Fast settle over before a slow supply ramp ends
+===================================================
+
+With the detector alone, a 100 ms supply ramp at fast_hot released the timer
+at 0.53 V, and VCM rose by 0.3 V after the window closed. The timer is now
+also held while the supply rises faster than about 4 V/s, through a
+capacitor from VDD whose current is mirrored onto the timer.
+
+12. False operating points
+==========================
+
+Three operating points failed Newton and gmin stepping and fell back on
+ngspice's transient operating point, which ramps the sources for a moment and
+stops. With a timer and a ramp detector in the circuit that fallback returns
+a channel with its fast settle still on (gain -29 dB at HPSEL 01, and a
+slow_cold mismatch sample whose CMRR read 64.5 dB with no differential gain).
+The simulator options now carry gmin=1e-18 and noopiter, and both cases
+converge to the true operating point (CMRR 97.4 dB for that sample).
+
+13. Transients crawl at femtoamp tolerance
+==========================================
+
+abstol=1e-17, which the pseudo-resistor replica needs for its operating
+point, made a 50 ms transient run for over ten minutes. The options use
+abstol=1e-15, and the startup starts, which begin from zero and need no
+operating point, run with abstol=1e-12.

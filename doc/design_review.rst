@@ -1,0 +1,85 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst   Plan review findings and the runs that cover them
+   ----------------------------------------------------------------------------
+
+=====================
+TREFA plan review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below keeps each finding that held, its severity, the fix taken and
+the bench or run that covers it, with what that run showed at tt. Every
+figure is from the schematic, run with ``signoff sim signoff/trefa.toml
+BENCH --corner tt`` unless another run is named. The corner parts of these
+runs come with the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result at tt
+   * - DR-1
+     - Thin-oxide PMOS leaks tens of picoamps into GP and GN, so the pseudo-resistor corner moves to hundreds of hertz.
+     - high
+     - Input composites, their VCM replica and the CMFB pairs are sg13_hv_pmos. The pseudo-resistors moved to sg13_hv_pmos too, because a thin-oxide 0.15/0.5 um device leaked 75 to 110 fA at fast_hot.
+     - ``ac`` prints the DC current through each pseudo-resistor (``ipr_p_fa`` 0.23 fA, 1.42 fA at fast_hot) and v(GP) - v(OUTN) (``vpr_p_mv`` -0.55 mV). ``noise`` prints each device's share.
+   * - DR-2
+     - VCM has no defined drop and is loaded by IREP, so VCM and the tail headroom collapse at slow_cold with HPSEL 11.
+     - high
+     - VCM is VDD less the VSG difference of two PMOS at a density ratio of 400, less one hv input replica. The pseudo-resistor replica makes its own VCM-level node, and VCM drives gates only.
+     - ``ac`` prints VCM and the tail VSD at HPSEL 00 and 11: 0.443 V and 205 mV at both. ``tone_step`` steps HPSEL 00, 11, 00 during the tone: 205 mV tail VSD at 11, then 39.38 dB gain and 52.3 dB residue. Mismatch samples of this operating point are not run yet.
+   * - DR-3
+     - Inputs charge through femtoamps for minutes after power-up, and a settle time on the output common mode alone cannot see it.
+     - high
+     - A power-on fast settle closes hv NMOS switches across the pseudo-resistors and pulls their gates low. Its timer is held while the supply is under the detector level and while the supply still rises, then runs for about 10 ms.
+     - ``startup`` takes its targets from a separate operating point and counts settling only once the fast settle has let go: 21 ms with the inputs at 0 V and at VDD, and 17 ms after the end of a 100 ms ramp. The 10 Hz gain after settling is 39.48 dB in all three starts.
+   * - DR-4
+     - A voltage break at VCMFB hides the common-mode loop's second pole.
+     - medium
+     - Both loops are measured by Tian's double injection: the differential loop at the OTA outputs, the common-mode loop in series with the CMFB output pin, which leaves the load gates on their diode. A 1 pF feedforward capacitor from each output to VCMFB was added after the first run gave 51 degrees.
+     - ``loop``: 93.6 degrees differential, 68.2 degrees common mode. ``cmstep``: 5.4% overshoot for a step into VCMFB and 21.9% for a step into both outputs.
+   * - DR-5
+     - A diode replica cannot saturate at femtoamp density, so the lower corner is set by leakage and the codes merge.
+     - medium
+     - The replica is held about 4 UT below its own VCM-level source by a stronger self-cascode, and a small loop sets its gate.
+     - ``ac`` at each code: 0.16, 0.74, 3.39 and 13.2 Hz (ratios 4.6, 4.6 and 3.9). At slow_cold the ratios are 4.4, 2.6 and 1.4, outside 30%, because a thick-oxide gate cannot reach the VSG that codes 10 and 11 need at 0.26 V of VCM. This stays open.
+   * - DR-6
+     - Cgd across Cf and a wrong slope factor move the gain and the upper corner.
+     - medium
+     - Cf is two 200 fF units and Cin 200 units. The band-limiting capacitors were sized on the simulated gm.
+     - ``ac``: 39.48 dB and 369 Hz. The ss, 0 C, wcs and ff, 70 C, bcs crossings are not run yet.
+   * - DR-7
+     - NMOS load flicker was missing from the noise budget.
+     - medium
+     - The loads have 256 um2 of bottom gate each, and the input devices 320 um2.
+     - ``noise``: 4.01 uVrms. The flicker shares are 1.52 uVrms for each input bottom device and 1.61 uVrms for each load bottom device, so the loads now weigh as much as the input pair.
+
+2. Second review
+================
+
+A second reading of the plan raised the cases below. Each was run as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - 2.1
+     - The startup figure passes although the fast settle never works, because the final values come from the end of a run too short for femtoamp currents to move anything.
+     - The targets come from a separate operating point of the same netlist, corner and supply. A start that has not settled by the end of its 300 ms window prints 300 ms, and the 10 Hz gain after settling is a row of the project's own (``startup_gain``, 38.5 to 40.5 dB).
+     - Shown with 1.5 TOhm resistors standing in for the pseudo-resistors: ``settle_ms`` 300 in every start. With the block in place: 21 ms at tt.
+   * - 2.2
+     - On a 100 ms supply ramp the fast settle ends before VCM exists.
+     - The timer is held discharged below the detector level and while the supply rises faster than about 4 V/s. ``startup`` runs a 100 ms ramp too, timed from its end.
+     - Without the ramp hold the 100 ms ramp did not settle at fast_hot (the detector let go at 0.53 V). With it: 17 ms at tt, 31 ms at slow_cold and 8 ms at fast_hot after the end of the ramp.
