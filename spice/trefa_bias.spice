@@ -13,7 +13,7 @@ xref_b  ref_m  IREF  VSS    VSS  sg13_lv_nmos  w=2u  l=10u  as=0.7p  ad=0.7p  ps
 xref_t  IREF   IREF  ref_m  VSS  sg13_lv_nmos  w=2u  l=1u   as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 
 * ============================================================================
-* IBP, master of every PMOS source
+* IBP, master of the OTA tail and its replica
 * ============================================================================
 xsp_b   sp_m   IREF  VSS   VSS  sg13_lv_nmos  w=2u  l=10u  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 xsp_t   IBP    IREF  sp_m  VSS  sg13_lv_nmos  w=2u  l=1u   as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* trefa_ota.spice   Self-cascode OTA with common-mode feedback
+* trefa_ota.spice   Self-cascode OTA core and its VCMFB diode
 * ----------------------------------------------------------------------------
 
 .subckt trefa_ota GP GN OUTP OUTN VCMFB IBP VDD VSS
@@ -8,8 +8,8 @@
 * Tail
 * ============================================================================
 * Ten copies of the 20 nA bias master, as one composite of the same L.
-xtail_b  tail_m  IBP  VDD   VDD   sg13_lv_pmos  w=20u  l=10u  ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
-xtail_t  tail    IBP  tail_m  VDD sg13_lv_pmos  w=20u  l=1u   ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
+xtail_b  tail_m  IBP  VDD     VDD  sg13_lv_pmos  w=20u  l=10u  ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
+xtail_t  tail    IBP  tail_m  VDD  sg13_lv_pmos  w=20u  l=1u   ng=2  as=3.6p  ad=3.6p  ps=22u  pd=22u
 
 * ============================================================================
 * Input pair, hv composites
@@ -27,9 +27,9 @@ xinn_t  OUTP   GN  inn_m  tail  sg13_hv_pmos  w=80u  l=2u  ng=8  as=14p  ad=14p 
 * Loads, NMOS composites on VCMFB
 * ============================================================================
 * Thick-oxide devices, because the thin-oxide NMOS reaches a gm/gds of only
-* 30 to 60 in weak inversion. A 4 um top over a 1:8 W/L ratio gives each load
-* about 1.7 GOhm at 0.27 V (slow_cold), and 256 um2 of bottom gate keeps its
-* flicker under that of the input pair. Five times the CMFB diode: 100 nA.
+* 30 to 60 in weak inversion. A 4 um top at 16 times the bottom W/L gives each
+* load about 1.7 GOhm at 0.27 V (slow_cold), and 256 um2 of bottom gate keeps
+* its flicker near that of the input pair. Five times the VCMFB diode: 100 nA.
 xldp_b  ldp_m  VCMFB  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=2  as=1.4p  ad=1.4p  ps=10u  pd=10u
 xldp_t  OUTN   VCMFB  ldp_m  VSS  sg13_hv_nmos  w=16u  l=4u   ng=2  as=2.7p  ad=2.7p  ps=18u  pd=18u
 xldn_b  ldn_m  VCMFB  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=2  as=1.4p  ad=1.4p  ps=10u  pd=10u
