@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/trefa.toml
 SIGNOFF := signoff
 
-.PHONY: all tone caps test unit signoff pending clean
+.PHONY: all tone records caps test unit signoff pending clean
 
 all: tone
 
@@ -15,6 +15,11 @@ all: tone
 # ============================================================================
 tone:
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0
+
+# Cross-check runs that no row judges, kept for the design review table
+records:
+	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
+	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
 
 # ============================================================================
 # Generated netlists

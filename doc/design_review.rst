@@ -14,8 +14,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 The table below keeps each finding that held, its severity, the fix taken and
 the bench or run that covers it, with what that run showed at tt. Every
 figure is from the schematic, run with ``signoff sim signoff/trefa.toml
-BENCH --corner tt`` unless another run is named. The corner parts of these
-runs come with the corners.
+BENCH --corner tt`` unless another run is named. ``cmstep`` and
+``tone_step`` carry no row, so the sign-off skips them, and ``make records``
+runs them. The corner parts of these runs come with the corners.
 
 .. list-table::
    :header-rows: 1
