@@ -17,8 +17,10 @@ set num_threads=1
 save outp outn xdut.vcm xdut.xota.tail vdd
 
 * ============================================================================
-* Transient, last 0.2 s kept
+* Transient, whole run kept
 * ============================================================================
+* The bias is read at 140 ms, inside the HPSEL 11 step; the tones are
+* weighed over 0.3 to 0.5 s only, after the return to 00.
 tran 50u 0.5 0 50u
 meas tran vcm_v_11 find v(xdut.vcm) at=140m
 meas tran tail_v_11 find v(xdut.xota.tail) at=140m
