@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/trefa.toml
 SIGNOFF := signoff
 
-.PHONY: all tone records caps test unit signoff pending clean
+.PHONY: all tone records caps layout test unit signoff pending clean
 
 all: tone
 
@@ -28,6 +28,17 @@ caps: spice/trefa_caps.spice
 
 spice/trefa_caps.spice: spice/make_caps.py
 	$(PYTHON) spice/make_caps.py $@
+
+# ============================================================================
+# Drawn core
+# ============================================================================
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
+
+build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds &: layout/trefa_core.py
+	klayout -zz -r layout/trefa_core.py
 
 # ============================================================================
 # Tests and sign-off

@@ -36,8 +36,4 @@ xpb_rt  VCMFB  VCM   pb_rm  sb  sg13_hv_pmos  w=8u  l=2u  as=2.7p  ad=2.7p  ps=1
 xffp  OUTP  VCMFB  cap_cmim  w=25.8u  l=25.8u
 xffn  OUTN  VCMFB  cap_cmim  w=25.8u  l=25.8u
 
-* Wire loads, removed once drawn
-cw_sa     sa     VSS  5f
-cw_sb     sb     VSS  5f
-
 .ends trefa_cmfb

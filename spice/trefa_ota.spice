@@ -57,12 +57,4 @@ xcln2  OUTN  VSS  cap_cmim  w=38u  l=38u
 xcln3  OUTN  VSS  cap_cmim  w=38u  l=38u
 xcln4  OUTN  VSS  cap_cmim  w=38u  l=38u
 
-* Wire loads, removed once drawn
-cw_gp     GP     VSS  10f
-cw_gn     GN     VSS  10f
-cw_outp   OUTP   VSS  20f
-cw_outn   OUTN   VSS  20f
-cw_tail   tail   VSS  10f
-cw_vcmfb  VCMFB  VSS  10f
-
 .ends trefa_ota
