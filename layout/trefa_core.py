@@ -176,9 +176,9 @@ wire("Metal1", TX + 20.0, TY - 1.7, TX + 24.0, TY - 1.7, 0.5)
 label("IBP", "Metal2", TX + 26.7, TY + 11.2)
 label("VDD", "Metal1", TX + 22.0, TY - 1.7)
 
-# NMOS loads and the VCMFB diode, 5:5:1 with a dummy at each end, turned so
-# that the 32 um bottom gates run upwards. Each column is a 1.6/32 unit under
-# a 3.2/4 unit; the gate line beside it joins both gates.
+# NMOS loads and the VCMFB diode, 5:5:1 with a dummy at each end. The PCells
+# are turned so that the 32 um bottom gates run upwards. Each column is a
+# 1.6/32 unit under a 3.2/4 unit, and the gate line beside it joins both gates.
 LX, PL = 2.6, 4.4
 YBL = pair["OUTN"] - 1.0 - 4.68 - 2.6 - 32.68
 YTL = YBL + 32.68 + 2.6
@@ -201,7 +201,7 @@ for k, key in enumerate("dpnnppxnnpnpd"):
         via(x + 0.8, mid_track[key], 1, 2)
         wire("Metal1", x + 1.6, YTL + 4.5, x + 1.6, out_track[key], 0.28)
         via(x + 1.6, out_track[key], 1, 2)
-    else:                                                                   # diode or dummy: drain on the gate line
+    else:                                                                   # drain on the gate line
         wire("Metal1", x + 3.53, YBL - 1.5 if key == "d" else ybm, x + 3.53, YTL + 4.53, 0.26)
         rect("Metal1", x + 3.0, YTL + 4.45, x + 3.66, YTL + 4.61)
         if key == "d":
@@ -216,7 +216,8 @@ for net, y in (("OUTN", pair["OUTN"]), ("OUTP", pair["OUTP"])):
     label(net, "Metal2", 1.2, y)
 wire("Metal2", 0.8, ybm + 0.8, x_loads - 0.5, ybm + 0.8, 0.44)
 label("VCMFB", "Metal2", 1.0, ybm + 0.8)
-# Substrate ring: every N+ Activ lies within 20 um of it (LU.b)
+
+# Substrate ring, within 20 um of every N+ Activ (LU.b)
 y_ring = pair["OUTP"] + 1.0
 pcell("ptap1", LX - 2.0, YBL - 2.0, w=um(x_loads - LX + 3.2), l="1u")
 pcell("ptap1", LX - 2.0, y_ring, w=um(x_loads - LX + 3.2), l="1u")
@@ -225,8 +226,9 @@ for x in (LX - 2.0, x_loads + 0.2):
     wire("Metal1", x + 0.5, YBL - 1.5, x + 0.5, y_ring + 0.5, 0.5)
 rect("ThickGateOx", LX - 2.6, YBL - 2.6, x_loads + 1.8, y_ring + 1.6)
 
-# Band-limiting MIMs: OUTN on the left two columns, OUTP on the right two;
-# top plates joined across the gaps, bottom plates one VSS sheet.
+# Band-limiting MIMs, OUTN in the left two columns and OUTP in the right two.
+# Top plates are joined across the gaps, and the bottom plates form one VSS
+# sheet.
 MX, MY = 2.5, 52.0
 for i in range(4):
     for j in range(2):
@@ -293,7 +295,7 @@ label("IBPC", "Metal2", TX + 22.5, TY + 3.2)
 wire("Metal1", TX + 12.0, TY - 1.7, TX + 16.0, TY - 1.7, 0.5)
 label("VDD", "Metal1", TX + 14.0, TY - 1.7)
 wire("Metal1", TX + 11.91, TY + 6.2, TX + 11.91, AY + 0.5, 0.28)           # sa
-wire("Metal1", TX + 23.21, TY + 6.2, TX + 23.21, AY - 2.0, 0.28)           # sb, over well a
+wire("Metal1", TX + 23.21, TY + 6.2, TX + 23.21, AY - 2.0, 0.28)           # sb, across well a
 via(TX + 23.21, AY - 2.0, 1, 3)
 wire("Metal3", TX + 23.21, AY - 2.0, TX + 23.21, BY + 0.5, 0.4)
 via(TX + 23.21, BY + 0.5, 1, 3)
