@@ -2,11 +2,16 @@
 # Makefile   TREFA channel: main job, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/trefa.toml
-SIGNOFF := signoff
+# PYTHON runs pytest, PYTHON_EXE holds klayout and runs the layout scripts
+PYTHON     ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     := signoff/trefa.toml
+SIGNOFF    := signoff
+GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
 
-.PHONY: all tone records caps test unit signoff pending clean
+export PYTHON_EXE
+
+.PHONY: all tone records caps rules plots test unit signoff pending clean
 
 all: tone
 
@@ -30,9 +35,20 @@ spice/trefa_caps.spice: spice/make_caps.py
 	$(PYTHON) spice/make_caps.py $@
 
 # ============================================================================
+# Layout rules and views
+# ============================================================================
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+plots: layout
+	for cell in trefa_ota trefa_cmfb; do \
+	  $(PYTHON_EXE) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
