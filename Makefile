@@ -8,10 +8,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/trefa.toml
 SIGNOFF    := signoff
 GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
+CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
 
-.PHONY: all tone records caps rules plots test unit signoff pending clean
+.PHONY: all tone records noise-shares caps rules plots test unit signoff pending clean
 
 all: tone
 
@@ -25,6 +26,16 @@ tone:
 records:
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
+
+# Noise by device group on the schematic; each run empties the bench's folder
+noise-shares:
+	mkdir -p build/noise_shares
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --samples 0 || exit 1; \
+	  $(PYTHON) benches/noise_shares.py build/signoff/trefa.sim.noise/spec/noise/$$corner/noise_shares.txt \
+	    > build/noise_shares/$$corner.txt; status=$$?; \
+	  cat build/noise_shares/$$corner.txt; test $$status -eq 0 || exit 1; \
+	done
 
 # ============================================================================
 # Generated netlists

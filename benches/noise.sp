@@ -26,15 +26,11 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 echo "vn_out_uvrms = $&vn_out_uvrms"
 
 * ============================================================================
-* Flicker shares of the main devices, in Vrms at the input
+* Noise shares
 * ============================================================================
-* Only the flicker parts are printed: ngspice refuses the device totals by
-* name, and the PSP channel-noise part (_idid) integrates to nonsense. Every
-* part of every device goes to noise_shares.txt in the run folder.
-print inoise_total_n.xdut.xota.xinp_b.nsg13_hv_pmos_flicker inoise_total_n.xdut.xota.xinp_t.nsg13_hv_pmos_flicker
-print inoise_total_n.xdut.xota.xinn_b.nsg13_hv_pmos_flicker inoise_total_n.xdut.xota.xinn_t.nsg13_hv_pmos_flicker
-print inoise_total_n.xdut.xota.xldp_b.nsg13_hv_nmos_flicker inoise_total_n.xdut.xota.xldp_t.nsg13_hv_nmos_flicker
-print inoise_total_n.xdut.xota.xldn_b.nsg13_hv_nmos_flicker inoise_total_n.xdut.xota.xldn_t.nsg13_hv_nmos_flicker
+* Every part of every source goes to noise_shares.txt in the run folder, and
+* benches/noise_shares.py sums it by device group. Device vectors are not
+* printed by name, because the extracted core renames and splits the devices.
 print inoise_total_rsp inoise_total_rsn
 print all > noise_shares.txt
 .endc
