@@ -2,11 +2,17 @@
 # Makefile   TREFA channel: main job, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/trefa.toml
-SIGNOFF := signoff
+# PYTHON runs pytest, PYTHON_EXE holds klayout and runs the layout scripts
+PYTHON     ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     := signoff/trefa.toml
+SIGNOFF    := signoff
+GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
+CORNERS    := tt slow_cold fast_hot
 
-.PHONY: all tone records caps test unit signoff pending clean
+export PYTHON_EXE
+
+.PHONY: all tone records noise-shares caps rules plots test unit signoff pending clean
 
 all: tone
 
@@ -21,6 +27,16 @@ records:
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
 
+# Noise by device group on the schematic; each run empties the bench's folder
+noise-shares:
+	mkdir -p build/noise_shares
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --samples 0 || exit 1; \
+	  $(PYTHON) benches/noise_shares.py build/signoff/trefa.sim.noise/spec/noise/$$corner/noise_shares.txt \
+	    > build/noise_shares/$$corner.txt; status=$$?; \
+	  cat build/noise_shares/$$corner.txt; test $$status -eq 0 || exit 1; \
+	done
+
 # ============================================================================
 # Generated netlists
 # ============================================================================
@@ -30,9 +46,20 @@ spice/trefa_caps.spice: spice/make_caps.py
 	$(PYTHON) spice/make_caps.py $@
 
 # ============================================================================
+# Layout rules and views
+# ============================================================================
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+plots: layout
+	for cell in trefa_ota trefa_cmfb; do \
+	  $(PYTHON_EXE) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
