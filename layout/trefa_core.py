@@ -179,11 +179,13 @@ label("VDD", "Metal1", TX + 22.0, TY - 1.7)
 # NMOS loads and the VCMFB diode, 5:5:1 with a dummy at each end. The PCells
 # are turned so that the 32 um bottom gates run upwards. Each column is a
 # 1.6/32 unit under a 3.2/4 unit, and the gate line beside it joins both gates.
+# The middle and output tracks run over the devices, which keeps the ties
+# above and below the rows within 20 um of every part of the long gates (LU.b).
 LX, PL = 2.6, 4.4
-YBL = pair["OUTN"] - 1.0 - 4.68 - 2.6 - 32.68
-YTL = YBL + 32.68 + 2.6
+YTL = pair["OUTN"] - 1.5
+YBL = YTL - 0.5 - 32.68
 ybm, ytm = YBL + 16.34, YTL + 2.34                              # gate tab heights
-mid_track = {"p": YBL + 33.58, "n": YBL + 34.38}
+mid_track = {"p": YBL + 30.6, "n": YBL + 31.4}
 out_track = {"p": pair["OUTN"], "n": pair["OUTP"]}
 for k, key in enumerate("dpnnppxnnpnpd"):
     x = LX + k * PL
@@ -193,8 +195,8 @@ for k, key in enumerate("dpnnppxnnpnpd"):
     rect("GatPoly", x + 3.30, ytm - 0.2, x + 3.78, ytm + 0.2)
     polycon(x + 3.53, ybm)
     polycon(x + 3.53, ytm)
-    rect("Metal1", x, YBL - 1.8, x + 1.6, YBL + 0.23)                       # VSS
-    rect("Metal1", x, YBL + 32.45, x + 1.6, YTL + 0.23)                     # bottom drain to top source
+    rect("Metal1", x, YBL - 0.8, x + 1.6, YBL + 0.23)                       # VSS
+    rect("Metal1", x, YBL + 30.2, x + 1.6, YTL + 0.23)                      # bottom drain to top source
     if key in "pn":
         wire("Metal1", x + 3.53, ybm, x + 3.53, ytm, 0.26)
         via(x + 3.53, ybm + 0.8, 1, 2)
@@ -202,10 +204,10 @@ for k, key in enumerate("dpnnppxnnpnpd"):
         wire("Metal1", x + 1.6, YTL + 4.5, x + 1.6, out_track[key], 0.28)
         via(x + 1.6, out_track[key], 1, 2)
     else:                                                                   # drain on the gate line
-        wire("Metal1", x + 3.53, YBL - 1.5 if key == "d" else ybm, x + 3.53, YTL + 4.53, 0.26)
+        wire("Metal1", x + 3.53, YBL - 0.8 if key == "d" else ybm, x + 3.53, YTL + 4.53, 0.26)
         rect("Metal1", x + 3.0, YTL + 4.45, x + 3.66, YTL + 4.61)
         if key == "d":
-            rect("Metal1", x + 1.6, YBL + 32.9, x + 3.66, YBL + 33.2)
+            rect("Metal1", x + 1.6, YBL + 32.0, x + 3.66, YBL + 32.3)
         else:
             via(x + 3.53, ybm + 0.8, 1, 2)
 x_loads = LX + 12 * PL + 4.4
@@ -217,14 +219,14 @@ for net, y in (("OUTN", pair["OUTN"]), ("OUTP", pair["OUTP"])):
 wire("Metal2", 0.8, ybm + 0.8, x_loads - 0.5, ybm + 0.8, 0.44)
 label("VCMFB", "Metal2", 1.0, ybm + 0.8)
 
-# Substrate ring, within 20 um of every N+ Activ (LU.b)
-y_ring = pair["OUTP"] + 1.0
-pcell("ptap1", LX - 2.0, YBL - 2.0, w=um(x_loads - LX + 3.2), l="1u")
+# Substrate ring
+y_ring = YTL + 5.18
+pcell("ptap1", LX - 2.0, YBL - 1.3, w=um(x_loads - LX + 3.2), l="1u")
 pcell("ptap1", LX - 2.0, y_ring, w=um(x_loads - LX + 3.2), l="1u")
 for x in (LX - 2.0, x_loads + 0.2):
-    pcell("ptap1", x, YBL - 0.6, w="1u", l=um(y_ring - YBL - 0.4))
-    wire("Metal1", x + 0.5, YBL - 1.5, x + 0.5, y_ring + 0.5, 0.5)
-rect("ThickGateOx", LX - 2.6, YBL - 2.6, x_loads + 1.8, y_ring + 1.6)
+    pcell("ptap1", x, YBL + 0.1, w="1u", l=um(y_ring - YBL - 0.5))
+    wire("Metal1", x + 0.5, YBL - 0.8, x + 0.5, y_ring + 0.5, 0.5)
+rect("ThickGateOx", LX - 2.6, YBL - 1.9, x_loads + 1.8, y_ring + 1.6)
 
 # Band-limiting MIMs, OUTN in the left two columns and OUTP in the right two.
 # Top plates are joined across the gaps, and the bottom plates form one VSS
