@@ -6,6 +6,7 @@
 PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/trefa.toml
+CORE       := signoff/trefa_core.toml
 SIGNOFF    := signoff
 GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
 CORNERS    := tt slow_cold fast_hot
@@ -72,7 +73,9 @@ test: unit rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The core goes first: the channel's rows are simulated on its extraction.
 signoff: pending layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
