@@ -119,3 +119,36 @@ abstol=1e-17, which the pseudo-resistor replica needs for its operating
 point, made a 50 ms transient run for over ten minutes. The options use
 abstol=1e-15, and the startup starts, which begin from zero and need no
 operating point, run with abstol=1e-12.
+
+14. Wire-load capacitors refused by LVS
+=======================================
+
+LVS of the first drawn core refused both cells, because their schematics
+still held the estimated wire-load capacitors, which are ideal elements. The
+capacitors were removed from trefa_ota and trefa_cmfb, which are now
+simulated from their extraction.
+
+15. Notches at the feedforward MIM plates
+=========================================
+
+The kit's DRC deck flagged MIM.e and TM1.b on trefa_cmfb: the TopMetal1 tab
+onto each feedforward capacitor was narrower than the 2.1 um TopMetal1 pad of
+its via stack, which left 0.05 um notches at the MIM edge. The tab was
+widened to cover the pad.
+
+16. pSD spacing at the corners of the substrate ring
+====================================================
+
+The pSD of the side and bottom substrate-tie strips of trefa_ota came within
+0.24 um of each other at the ring corners (pSD.b). The gap between the strips
+was increased.
+
+17. Long load gates beyond the reach of the substrate ties
+==========================================================
+
+The project's rule script found the middle of the 32 um NMOS load gates
+21.9 um from the nearest substrate tie, against 20 um for LU.b. The kit's
+deck passed the same layout, because it asks only that some part of each N+
+area lies within 20 um of a tie. The middle and output tracks were moved over
+the devices so that the ties could sit right next to the rows, and the worst
+distance is now 19.3 um.
