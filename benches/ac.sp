@@ -13,7 +13,9 @@ vsn    sn    0     dc 0  ac -0.5
 .control
 set num_threads=1
 save outp outn vdd xdut.gp xdut.gn xdut.vcm xdut.xota.tail
+save xdut.xpr.vsrc xdut.xpr.vdrn
 save @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]
+save @n.xdut.xpr.xrp1.nsg13_hv_pmos[idb] @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb]
 
 * ============================================================================
 * Operating point, HPSEL 00
@@ -29,6 +31,14 @@ let ipr_p_fa = @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids]*1e15
 let ipr_n_fa = @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]*1e15
 echo "ipr_p_fa = $&ipr_p_fa"
 echo "ipr_n_fa = $&ipr_n_fa"
+
+* DC current into GP and GN, channel and drain junction of the inner device
+let igp_fa = (@n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrp1.nsg13_hv_pmos[idb])*1e15
+let ign_fa = (@n.xdut.xpr.xrn1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb])*1e15
+echo "igp_fa = $&igp_fa"
+echo "ign_fa = $&ign_fa"
+let replica_vsd_mv = (v(xdut.xpr.vsrc) - v(xdut.xpr.vdrn))*1000
+echo "replica_vsd_mv = $&replica_vsd_mv"
 echo "vcm_v = $&vcm_v"
 let tail_vsd_mv = (v(vdd) - v(xdut.xota.tail))*1000
 echo "vocm_v = $&vocm_v"
@@ -78,6 +88,8 @@ let vcm_v_11 = v(xdut.vcm)
 let tail_vsd_mv_11 = (v(vdd) - v(xdut.xota.tail))*1000
 echo "vcm_v_11 = $&vcm_v_11"
 echo "tail_vsd_mv_11 = $&tail_vsd_mv_11"
+let replica_vsd_mv_11 = (v(xdut.xpr.vsrc) - v(xdut.xpr.vdrn))*1000
+echo "replica_vsd_mv_11 = $&replica_vsd_mv_11"
 ac dec 40 0.01 100k
 let gain = db(v(outp) - v(outn))
 meas ac peak_11 max gain

@@ -100,6 +100,28 @@ xmq7  vgpr   fast    VSS    VSS   sg13_hv_nmos  w=2u     l=0.5u          as=0.68
 xsp   GP     fast    OUTN   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
+* ============================================================================
+* Well junctions, estimated until drawn
+* ============================================================================
+* The MOS models leave out the junction of each n-well to the substrate. Every
+* well on a node carried by less than 1 nA gets the kit's isolbox with isosub
+* tied to the well, which leaves that junction alone. The model needs w and l
+* above 2.1 um, so a well drawn narrower is given 2.2 um.
+* 2.4 by 2.4 um each, one 0.4/0.5 um device and its enclosure
+xwp1  midp  midp  VSS  isolbox  w=2.4u  l=2.4u
+xwp2  midp  midp  VSS  isolbox  w=2.4u  l=2.4u
+xwn1  midn  midn  VSS  isolbox  w=2.4u  l=2.4u
+xwn2  midn  midn  VSS  isolbox  w=2.4u  l=2.4u
+
+* 180 by 2.2 um, the replica's 160 fingers in one row
+xwr   vsrc  vsrc  VSS  isolbox  w=180u  l=2.2u
+
+* 72 by 13 um, the 64 fingers of xmk
+xwk   vdrn  vdrn  VSS  isolbox  w=72u   l=13u
+
+* 8 by 6 um, xma and xmb in one well
+xwt   tail  tail  VSS  isolbox  w=8u    l=6u
+
 * Wire loads, removed once drawn
 cw_midp   midp   VSS  2f
 cw_midn   midn   VSS  2f

@@ -12,8 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 LEAF_CELLS = ["trefa_ota", "trefa_cmfb", "trefa_caps", "trefa_pseudores", "trefa_bias"]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
-MOS = {name for name in KIT_DEVICES if name != "cap_cmim"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "isolbox"}
+MOS = {name for name in KIT_DEVICES if name not in ("cap_cmim", "isolbox")}
 JUNCTION_KEYS = ("as", "ad", "ps", "pd")
 
 
@@ -88,6 +88,36 @@ def test_every_mos_has_junctions(cell):
             assert all(float(re.sub(r"[a-z]+$", "", params[key])) > 0 for key in JUNCTION_KEYS), f"{cell}: {name}"
 
 
+def microns(value):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    number = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unm]?)", value)
+    assert number, f"unreadable size '{value}'"
+    return float(number.group(1)) * scale.get(number.group(2), 1e6)
+
+
+def well_junctions(path):
+    return [(name, plain, params) for name, plain, params in instances(path) if plain[-1] == "isolbox"]
+
+
+def check_well_junction(name, plain, params):
+    isosub, nwell, substrate = plain[:3]
+    assert isosub == nwell, f"{name}: isosub {isosub} is not tied to its well {nwell}"
+    assert substrate == "VSS", f"{name}: substrate terminal on {substrate}"
+    for key in ("w", "l"):
+        assert key in params, f"{name} lacks {key}"
+        assert microns(params[key]) > 2.1, f"{name}: {key}={params[key]} is below the model's 2.1 um"
+
+
+@pytest.mark.parametrize("cell", LEAF_CELLS)
+def test_well_junctions_are_tied(cell):
+    for entry in well_junctions(SPICE / f"{cell}.spice"):
+        check_well_junction(*entry)
+
+
+def test_pseudores_has_well_junctions():
+    assert well_junctions(SPICE / "trefa_pseudores.spice"), "trefa_pseudores holds no well junction"
+
+
 @pytest.mark.parametrize("cell", LEAF_CELLS + ["trefa_channel"])
 def test_no_multiplier_on_own_subcircuits(cell):
     for name, plain, params in instances(SPICE / f"{cell}.spice"):
@@ -114,3 +144,25 @@ def test_rules_catch_faults(tmp_path):
     mos = [entry for entry in instances(bad) if entry[1][-1] in MOS]
     assert mos and "as" not in mos[0][2]
     assert any("m" in params for _, plain, params in instances(bad) if plain[-1] not in KIT_DEVICES)
+
+
+@pytest.mark.parametrize("line", [
+    "xw1 A B VSS isolbox w=3u l=3u",
+    "xw1 A A B isolbox w=3u l=3u",
+    "xw1 A A VSS isolbox w=2u l=3u",
+    "xw1 A A VSS isolbox w=3u",
+    "xw1 A A VSS isolbox w=3q l=3u",
+])
+def test_well_rule_catches_faults(tmp_path, line):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(f".subckt bad A B VSS\n{line}\n.ends\n")
+    entries = well_junctions(bad)
+    assert len(entries) == 1
+    with pytest.raises(AssertionError):
+        check_well_junction(*entries[0])
+
+
+def test_well_rule_passes_a_good_line(tmp_path):
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt good A VSS\nxw1 A A VSS isolbox w=2.2u l=180u\n.ends\n")
+    check_well_junction(*well_junctions(good)[0])
