@@ -8,12 +8,13 @@
 * Pseudo-resistors
 * ============================================================================
 * Thick-oxide devices, because lv gate tunnelling at fast_hot is several
-* times the 30 fA allowed at GP and GN. Each well is tied to the middle node,
-* so the drain junctions at GP, GN and the outputs sit at zero bias.
-xrp1  GP     vgpr    midp   midp  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrp2  OUTN   vgpr    midp   midp  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrn1  GN     vgpr    midn   midn  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrn2  OUTP   vgpr    midn   midn  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+* times the 30 fA allowed at GP and GN. Each pair shares one well, tied to
+* its output-side terminal, because the well leaks hundreds of femtoamps to
+* the substrate at 70 C and only the OTA output can supply that.
+xrp1  GP     vgpr    midp   OUTN  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrp2  OUTN   vgpr    midp   OUTN  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrn1  GN     vgpr    midn   OUTP  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+xrn2  OUTP   vgpr    midn   OUTP  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
 
 * ============================================================================
 * Replica current
@@ -43,11 +44,15 @@ xmp3  vsrc   pcode   VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17
 * Replica and gate loop
 * ============================================================================
 * Replica of one pseudo-resistor device, 160 fingers of the same width
-xmr   vdrn   vgpr    vsrc   vsrc  sg13_hv_pmos  w=64u    l=0.5u  ng=160  as=12.312p  ad=12.312p  ps=126.36u  pd=126.36u
+* The wells of xmr and xmk sit on VCM, which vsrc follows. On vsrc or vdrn
+* their leakage (several picoamps at 70 C) would take the replica current.
+* VCM supplies it from its 10 nA sink and moves 0.2 mV at fast_hot.
+xmr   vdrn   vgpr    vsrc   VCM   sg13_hv_pmos  w=64u    l=0.5u  ng=160  as=12.312p  ad=12.312p  ps=126.36u  pd=126.36u
 
-* Self-cascode holds the replica drain 3 to 4 UT below its source, because
-* it is 12 times stronger and sits in a well of its own.
-xmk   VSS    vgpr    vdrn   vdrn  sg13_hv_pmos  w=768u   l=0.5u  ng=64   as=150.48p  ad=150.48p  ps=817.08u  pd=817.08u
+* Self-cascode holds the replica drain 1.5 to 2.2 UT below its source over
+* the corners, because it is 12 times wider on the same bulk. The replica then
+* carries 77 to 89% of its saturation current, a fixed factor in Rpr.
+xmk   VSS    vgpr    vdrn   VCM   sg13_hv_pmos  w=768u   l=0.5u  ng=64   as=150.48p  ad=150.48p  ps=817.08u  pd=817.08u
 
 * Amplifier holds vsrc at VCM through vgpr
 xmt   tail   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
@@ -107,17 +112,15 @@ xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34
 * well on a node carried by less than 1 nA gets the kit's isolbox with isosub
 * tied to the well, which leaves that junction alone. The model needs w and l
 * above 2.1 um, so a well drawn narrower is given 2.2 um.
-* 2.4 by 2.4 um each, one 0.4/0.5 um device and its enclosure
-xwp1  midp  midp  VSS  isolbox  w=2.4u  l=2.4u
-xwp2  midp  midp  VSS  isolbox  w=2.4u  l=2.4u
-xwn1  midn  midn  VSS  isolbox  w=2.4u  l=2.4u
-xwn2  midn  midn  VSS  isolbox  w=2.4u  l=2.4u
+* 3.4 by 2.2 um each, one pseudo-resistor pair and its enclosure
+xwp   OUTN  OUTN  VSS  isolbox  w=3.4u  l=2.2u
+xwn   OUTP  OUTP  VSS  isolbox  w=3.4u  l=2.2u
 
 * 180 by 2.2 um, the replica's 160 fingers in one row
-xwr   vsrc  vsrc  VSS  isolbox  w=180u  l=2.2u
+xwr   VCM   VCM   VSS  isolbox  w=180u  l=2.2u
 
 * 72 by 13 um, the 64 fingers of xmk
-xwk   vdrn  vdrn  VSS  isolbox  w=72u   l=13u
+xwk   VCM   VCM   VSS  isolbox  w=72u   l=13u
 
 * 8 by 6 um, xma and xmb in one well
 xwt   tail  tail  VSS  isolbox  w=8u    l=6u
