@@ -13,7 +13,7 @@ vsn    sn    0     dc 0  ac -0.5
 .control
 set num_threads=1
 save outp outn vdd xdut.gp xdut.gn xdut.vcm xdut.xota.tail
-save xdut.xpr.vsrc xdut.xpr.vdrn
+save xdut.xpr.vsrc
 save @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]
 save @n.xdut.xpr.xrp1.nsg13_hv_pmos[idb] @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb]
 
@@ -37,7 +37,9 @@ let igp_fa = (@n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrp1.nsg13_hv_pm
 let ign_fa = (@n.xdut.xpr.xrn1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb])*1e15
 echo "igp_fa = $&igp_fa"
 echo "ign_fa = $&ign_fa"
-let replica_vsd_mv = (v(xdut.xpr.vsrc) - v(xdut.xpr.vdrn))*1000
+
+* Replica drain on VSS
+let replica_vsd_mv = v(xdut.xpr.vsrc)*1000
 echo "replica_vsd_mv = $&replica_vsd_mv"
 echo "vcm_v = $&vcm_v"
 let tail_vsd_mv = (v(vdd) - v(xdut.xota.tail))*1000
@@ -59,6 +61,7 @@ meas ac f_upper_hz when gain=gain_3db fall=1
 echo "gain_20hz_db = $&gain_20hz_db"
 echo "f_lower_hz = $&f_lower_hz"
 echo "f_upper_hz = $&f_upper_hz"
+set f_lower_00 = "$&f_lower_hz"
 
 * ============================================================================
 * Lower corner at the other codes
@@ -71,6 +74,7 @@ meas ac peak_01 max gain
 let gain_3db = peak_01 - 3
 meas ac f_lower_01_hz when gain=gain_3db rise=1
 echo "f_lower_01_hz = $&f_lower_01_hz"
+set f_lower_01 = "$&f_lower_01_hz"
 
 alter vhs0 dc = 0
 alter vhs1 dc = $vdd_level
@@ -81,6 +85,7 @@ meas ac peak_10 max gain
 let gain_3db = peak_10 - 3
 meas ac f_lower_10_hz when gain=gain_3db rise=1
 echo "f_lower_10_hz = $&f_lower_10_hz"
+set f_lower_10 = "$&f_lower_10_hz"
 
 alter vhs0 dc = $vdd_level
 op
@@ -88,7 +93,7 @@ let vcm_v_11 = v(xdut.vcm)
 let tail_vsd_mv_11 = (v(vdd) - v(xdut.xota.tail))*1000
 echo "vcm_v_11 = $&vcm_v_11"
 echo "tail_vsd_mv_11 = $&tail_vsd_mv_11"
-let replica_vsd_mv_11 = (v(xdut.xpr.vsrc) - v(xdut.xpr.vdrn))*1000
+let replica_vsd_mv_11 = v(xdut.xpr.vsrc)*1000
 echo "replica_vsd_mv_11 = $&replica_vsd_mv_11"
 ac dec 40 0.01 100k
 let gain = db(v(outp) - v(outn))
@@ -96,6 +101,16 @@ meas ac peak_11 max gain
 let gain_3db = peak_11 - 3
 meas ac f_lower_11_hz when gain=gain_3db rise=1
 echo "f_lower_11_hz = $&f_lower_11_hz"
+
+* ============================================================================
+* Ratios of adjacent codes
+* ============================================================================
+let hpsel_ratio_01_00 = $f_lower_01/$f_lower_00
+let hpsel_ratio_10_01 = $f_lower_10/$f_lower_01
+let hpsel_ratio_11_10 = f_lower_11_hz/$f_lower_10
+echo "hpsel_ratio_01_00 = $&hpsel_ratio_01_00"
+echo "hpsel_ratio_10_01 = $&hpsel_ratio_10_01"
+echo "hpsel_ratio_11_10 = $&hpsel_ratio_11_10"
 .endc
 
 .end

@@ -10,11 +10,14 @@
 * Thick-oxide devices, because lv gate tunnelling at fast_hot is several
 * times the 30 fA allowed at GP and GN. Each pair shares one well, tied to
 * its output-side terminal, because the well leaks hundreds of femtoamps to
-* the substrate at 70 C and only the OTA output can supply that.
-xrp1  GP     vgpr    midp   OUTN  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrp2  OUTN   vgpr    midp   OUTN  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrn1  GN     vgpr    midn   OUTP  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-xrn2  OUTP   vgpr    midn   OUTP  sg13_hv_pmos  w=0.4u   l=0.5u          as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+* the substrate at 70 C and only the OTA output can supply that. The devices
+* are 6.4 um wide, so that code 11 needs no more VSG than VCM leaves at
+* slow_cold. Wider ones would lose code 00 at fast_hot, where each device
+* keeps a floor of about 70 fS per um of width however high its gate goes.
+xrp1  GP     vgpr    midp   OUTN  sg13_hv_pmos  w=6.4u   l=0.5u          as=2.176p   ad=2.176p   ps=13.48u   pd=13.48u
+xrp2  OUTN   vgpr    midp   OUTN  sg13_hv_pmos  w=6.4u   l=0.5u          as=2.176p   ad=2.176p   ps=13.48u   pd=13.48u
+xrn1  GN     vgpr    midn   OUTP  sg13_hv_pmos  w=6.4u   l=0.5u          as=2.176p   ad=2.176p   ps=13.48u   pd=13.48u
+xrn2  OUTP   vgpr    midn   OUTP  sg13_hv_pmos  w=6.4u   l=0.5u          as=2.176p   ad=2.176p   ps=13.48u   pd=13.48u
 
 * ============================================================================
 * Replica current
@@ -36,28 +39,28 @@ xmc3  leg3   nbias   VSS    VSS   sg13_hv_nmos  w=22.5u  l=4u            as=7.65
 xms3  leg3b  HPSEL1  leg3   VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xms4  pcode  HPSEL0  leg3b  VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
-* Divide by eight into the replica source
-xmp2  pcode  pcode   VDD    VDD   sg13_hv_pmos  w=4u     l=4u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+* Divide by 64 into the replica source
+xmp2  pcode  pcode   VDD    VDD   sg13_hv_pmos  w=32u    l=4u    ng=4    as=9.12p    ad=9.12p    ps=50.28u   pd=50.28u
 xmp3  vsrc   pcode   VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
 * ============================================================================
 * Replica and gate loop
 * ============================================================================
-* Replica of one pseudo-resistor device, 160 fingers of the same width
-* The wells of xmr and xmk sit on VCM, which vsrc follows. On vsrc or vdrn
-* their leakage (several picoamps at 70 C) would take the replica current.
-* VCM supplies it from its 10 nA sink and moves 0.2 mV at fast_hot.
-xmr   vdrn   vgpr    vsrc   VCM   sg13_hv_pmos  w=64u    l=0.5u  ng=160  as=12.312p  ad=12.312p  ps=126.36u  pd=126.36u
-
-* Self-cascode holds the replica drain 1.5 to 2.2 UT below its source over
-* the corners, because it is 12 times wider on the same bulk. The replica then
-* carries 77 to 89% of its saturation current, a fixed factor in Rpr.
-xmk   VSS    vgpr    vdrn   VCM   sg13_hv_pmos  w=768u   l=0.5u  ng=64   as=150.48p  ad=150.48p  ps=817.08u  pd=817.08u
+* Replica of one pseudo-resistor device, 20 fingers of the same width
+* The drain goes straight to VSS, so the replica is saturated at every code
+* and corner, and its DIBL lowers every code's corner by the same factor. A
+* self-cascode partner is not used, because its large junctions leaked
+* picoamps into the replica drain at 70 C.
+* The well sits on VCM, which vsrc follows, because on vsrc its leakage
+* would take the replica current. VCM supplies it from its 10 nA sink.
+xmr   VSS    vgpr    vsrc   VCM   sg13_hv_pmos  w=128u   l=0.5u  ng=20   as=26.752p  ad=26.752p  ps=149.16u  pd=149.16u
 
 * Amplifier holds vsrc at VCM through vgpr
+* The long, narrow pair sets the tail high enough for vgpr to reach the
+* 0.92 V that code 00 needs at fast_hot.
 xmt   tail   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-xma   amir   VCM     tail   tail  sg13_hv_pmos  w=4u     l=2u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
-xmb   vgpr   vsrc    tail   tail  sg13_hv_pmos  w=4u     l=2u            as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+xma   amir   VCM     tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xmb   vgpr   vsrc    tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xml1  amir   amir    VSS    VSS   sg13_hv_nmos  w=2u     l=4u            as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 xml2  vgpr   amir    VSS    VSS   sg13_hv_nmos  w=2u     l=4u            as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 
@@ -112,18 +115,15 @@ xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34
 * well on a node carried by less than 1 nA gets the kit's isolbox with isosub
 * tied to the well, which leaves that junction alone. The model needs w and l
 * above 2.1 um, so a well drawn narrower is given 2.2 um.
-* 3.4 by 2.2 um each, one pseudo-resistor pair and its enclosure
-xwp   OUTN  OUTN  VSS  isolbox  w=3.4u  l=2.2u
-xwn   OUTP  OUTP  VSS  isolbox  w=3.4u  l=2.2u
+* 7.6 by 3.4 um each, one pseudo-resistor pair and its enclosure
+xwp   OUTN  OUTN  VSS  isolbox  w=7.6u  l=3.4u
+xwn   OUTP  OUTP  VSS  isolbox  w=7.6u  l=3.4u
 
-* 180 by 2.2 um, the replica's 160 fingers in one row
-xwr   VCM   VCM   VSS  isolbox  w=180u  l=2.2u
+* 19.4 by 7.6 um, the replica's 20 fingers in one row
+xwr   VCM   VCM   VSS  isolbox  w=19.4u  l=7.6u
 
-* 72 by 13 um, the 64 fingers of xmk
-xwk   VCM   VCM   VSS  isolbox  w=72u   l=13u
-
-* 8 by 6 um, xma and xmb in one well
-xwt   tail  tail  VSS  isolbox  w=8u    l=6u
+* 18 by 3.5 um, xma and xmb side by side
+xwt   tail  tail  VSS  isolbox  w=18u   l=3.5u
 
 * Wire loads, removed once drawn
 cw_midp   midp   VSS  2f
@@ -137,7 +137,6 @@ cw_leg2   leg2   VSS  1f
 cw_leg3   leg3   VSS  1f
 cw_leg3b  leg3b  VSS  1f
 cw_vsrc   vsrc   VSS  3f
-cw_vdrn   vdrn   VSS  3f
 cw_tail   tail   VSS  2f
 cw_amir   amir   VSS  2f
 cw_det    det    VSS  2f
