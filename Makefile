@@ -2,11 +2,12 @@
 # Makefile   TREFA channel: main job, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/trefa.toml
-SIGNOFF := signoff
+PYTHON    ?= python3
+CONFIG    := signoff/trefa.toml
+CROSSINGS := crossings/trefa_crossings.toml
+SIGNOFF   := signoff
 
-.PHONY: all tone records caps test unit signoff pending clean
+.PHONY: all tone records crossings caps test unit signoff pending clean
 
 all: tone
 
@@ -20,6 +21,13 @@ tone:
 records:
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
+
+# Each block's shortest benches at the crossings of the specification's ranges
+crossings:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
+	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold \
+	    --samples 0 -j 2 --out build/crossings/sim | tee build/crossings/crossings.log
 
 # ============================================================================
 # Generated netlists
