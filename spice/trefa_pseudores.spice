@@ -111,10 +111,10 @@ xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34
 * ============================================================================
 * Well junctions, estimated until drawn
 * ============================================================================
-* The MOS models leave out the junction of each n-well to the substrate. Every
-* well on a node carried by less than 1 nA gets the kit's isolbox with isosub
-* tied to the well, which leaves that junction alone. The model needs w and l
-* above 2.1 um, so a well drawn narrower is given 2.2 um.
+* The MOS models leave out the junction of each n-well to the substrate. The
+* kit's isolbox with isosub tied to the well leaves that junction alone. It is
+* placed on every well of a node carried by less than 1 nA, and on the wells
+* moved off such nodes, so that their drivers are seen to supply the leakage.
 * 7.6 by 3.4 um each, one pseudo-resistor pair and its enclosure
 xwp   OUTN  OUTN  VSS  isolbox  w=7.6u  l=3.4u
 xwn   OUTP  OUTP  VSS  isolbox  w=7.6u  l=3.4u
