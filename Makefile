@@ -24,10 +24,9 @@ records:
 
 # Each block's shortest benches at the crossings of the specification's ranges
 crossings:
-	mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
 	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold \
-	    --samples 0 -j 2 --out build/crossings/sim | tee build/crossings/crossings.log
+	    --samples 0 -j 2 --out build/crossings
 
 # ============================================================================
 # Generated netlists
