@@ -7,13 +7,14 @@ PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/trefa.toml
 CORE       := signoff/trefa_core.toml
+CROSSINGS  := crossings/trefa_crossings.toml
 SIGNOFF    := signoff
 GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
 CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
 
-.PHONY: all tone records noise-shares caps layout rules plots test unit signoff pending clean
+.PHONY: all tone records noise-shares crossings caps layout rules plots test unit signoff pending clean
 
 all: tone
 
@@ -37,6 +38,12 @@ noise-shares:
 	    > build/noise_shares/$$corner.txt; status=$$?; \
 	  cat build/noise_shares/$$corner.txt; test $$status -eq 0 || exit 1; \
 	done
+
+# Each block's shortest benches at the crossings of the specification's ranges
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
+	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold \
+	    --samples 0 -j 2 --out build/crossings
 
 # ============================================================================
 # Generated netlists
