@@ -14,7 +14,7 @@ CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
 
-.PHONY: all tone records noise-shares crossings caps layout rules plots test unit signoff pending clean
+.PHONY: all tone records noise-shares schematic crossings caps layout rules plots test unit signoff pending clean
 
 all: tone
 
@@ -39,8 +39,14 @@ noise-shares:
 	  cat build/noise_shares/$$corner.txt; test $$status -eq 0 || exit 1; \
 	done
 
+# Every row's bench on the schematic of the whole channel, beside the sign-off
+# on the extracted core
+schematic:
+	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup \
+	    --schematic -j 4 --out build/schematic
+
 # Each block's shortest benches at the crossings of the specification's ranges
-crossings:
+crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
 	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold \
 	    --samples 0 -j 2 --out build/crossings
