@@ -55,7 +55,9 @@ foreach start 1 2 3
     tran 50u 500.1m 0 50u uic
     let ramp_end = 100m
   else
-    tran 50u 400.1m 0 50u uic
+    * A 1 us first step resolves the 100 us ramp. With 50 us the start
+    * with the inputs at VDD failed its first timepoint at ff, 1.32 V, 0 C.
+    tran 1u 400.1m 0 50u uic
     let ramp_end = 100u
   end
   let tone_start = ramp_end + 300m

@@ -84,3 +84,58 @@ A second reading of the plan raised the cases below. Each was run as stated.
      - On a 100 ms supply ramp the fast settle ends before VCM exists.
      - The timer is held discharged below the detector level and while the supply rises faster than about 4 V/s. ``startup`` runs a 100 ms ramp too, timed from its end.
      - Without the ramp hold the 100 ms ramp did not settle at fast_hot (the detector let go at 0.53 V). With it: 17 ms at tt, 31 ms at slow_cold and 8 ms at fast_hot after the end of the ramp.
+
+3. Review of the first channel and the layout plan
+==================================================
+
+The first channel was read and rerun, and the layout plan reviewed, after
+the first cut. The table below keeps each finding, the fix taken and the run
+that covers it. Figures marked schematic are from the whole channel on its
+schematic; figures marked extracted are from the channel with trefa_ota and
+trefa_cmfb simulated from their extraction and the other blocks on their
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-8
+     - The MOS models leave out the junction of an n-well to the substrate, and the wells of the pseudo-resistor middle nodes and of the replica sit on nodes carried by femtoamps.
+     - high
+     - Every n-well on a node carried by less than 1 nA has an estimate of its junction in the schematic (the kit's isolbox, isosub tied to NWell, sized as drawn). Each pseudo-resistor pair's well is tied to its output-side terminal (OUTN for the GP side) and the replica's well to VCM.
+     - ``signoff sim signoff/trefa.toml ac --corner fast_hot --samples 0``, schematic. Without junctions: v(GP) - v(OUTN) -3.28 mV, 1.47 fA into GP, tail VSD 252.0 mV, f_lower 0.192, 0.830, 3.76 and 14.6 Hz at the four codes. Junctions added, wells unmoved: -212.6 mV, 0.86 fA, 461.0 mV, 0.0237, 0.558, 3.94 and 14.9 Hz, and 0.28 dB less gain. Wells moved: -2.06 mV, 1.48 fA, 251.0 mV, 0.298, 1.03, 4.35 and 16.5 Hz, 39.405 dB. ``startup`` after the move: 21.2, 34.2 and 13.2 ms at tt, slow_cold and fast_hot.
+   * - DR-9
+     - A 50 mV electrode step leaves the channel saturated for seconds.
+     - medium
+     - None within the pins. The recovery is to be measured and stated in the datasheet.
+     - Not run yet. The step bench comes with the datasheet and stands in the pending list.
+   * - DR-10
+     - The linear input range is a few millivolts at slow_cold.
+     - medium
+     - None now. The distortion against amplitude is to be measured and stated in the datasheet.
+     - Not run yet. The distortion bench comes with the datasheet and stands in the pending list.
+   * - DR-11
+     - A model gain with Cf from the bank alone misses the OTA's own capacitance across Cf.
+     - high
+     - The model is to use Cf plus the OTA's input-to-opposite-output capacitance, taken from a bench of the extracted OTA.
+     - Not run yet. It comes with the model, which stands in the pending list.
+   * - DR-12
+     - A circuit fault that patches the CMFB schematic changes nothing that is simulated once the CMFB is drawn.
+     - high
+     - The channel's circuit fault doubles the width of the IBP sink in trefa_bias. The CMFB slip is a layout fault of the core: its patch swaps the sensing pairs' drains in the drawing script, and its build reruns the script.
+     - The doubled IBP sink gave f_upper 678.5 Hz at fast_hot on the schematic, outside 200 to 600 Hz. The faults checks of both configurations run in CI.
+   * - DR-13
+     - The replica's self-cascode partner sits in a leaking well of its own, which pulls the replica drain down.
+     - low
+     - The partner was removed and the replica runs saturated with its drain on VSS (the lower-corner record holds the three attempts that led there).
+     - ``ac`` prints the replica VSD: 442, 262 and 641 mV at tt, slow_cold and fast_hot, schematic.
+   * - DR-14
+     - On the extracted core the per-device noise vectors no longer exist, and ngspice only warns.
+     - low
+     - ``noise.sp`` no longer names schematic devices. ``make noise-shares`` runs the noise bench on the schematic at the three corners, and ``noise_shares.py`` sums the shares by device group, failing on an empty group or on shares that do not add up to the total.
+     - See section 4.

@@ -152,3 +152,91 @@ deck passed the same layout, because it asks only that some part of each N+
 area lies within 20 um of a tie. The middle and output tracks were moved over
 the devices so that the ties could sit right next to the rows, and the worst
 distance is now 19.3 um.
+
+18. Pseudo-resistor wells pulled by their substrate junction
+============================================================
+
+With the kit's NWell-to-substrate junction estimated on every femtoamp well,
+the pseudo-resistor middle-node wells pulled GP 213 mV below OUTN at
+fast_hot, and f_lower at code 00 fell to 0.024 Hz. Each pair's well is now
+tied to its output-side terminal, where the OTA supplies the leakage, and GP
+sits within 2.1 mV of OUTN.
+
+19. Replica drain pulled down by its partner's junctions
+========================================================
+
+At fast_hot the replica VSD was already 415 mV before any well junction was
+added, because the drain junction of its self-cascode partner leaked 6.3 pA
+out of the replica drain. With the partner's well moved to VCM the VSD fell
+to 1.5 to 2.2 UT and moved with the code, because its junctions then fed
+3 pA into that node. The partner was removed, and the replica runs saturated
+with its drain on VSS.
+
+20. Codes 10 and 11 compressed at slow_cold
+===========================================
+
+At slow_cold the pseudo-resistor gate bias reached VSS at codes 10 and 11,
+and the replica source rose 21 to 47 mV above VCM, so the two codes gave
+1.16 and 1.59 Hz. The pseudo-resistors and the replica were widened from
+0.4 to 6.4 um, which brought the 11 to 10 ratio to 3.05.
+
+21. Replica loop out of range at fast_hot
+=========================================
+
+With 3.2 um pseudo-resistors the replica loop amplifier's output met the top
+of its range at fast_hot, and the replica source fell 14 mV below VCM. A
+0.5/16 um amplifier pair raised the amplifier tail from 0.91 to 1.10 V.
+
+22. Tail headroom under mismatch at slow_cold
+=============================================
+
+On the extracted core the worst of 30 mismatch samples at slow_cold left
+149.9 mV across the OTA tail, against 150 mV. Runs with the mismatch of
+single devices switched off showed that the NMOS sinks fed from IREF set most
+of the spread (xsp alone 5.5 mV of 7.7 mV), because an error in IBP moves
+the tail current, the VCM stack and the CMFB balance in the same direction.
+Every sink and the reference diode were made twice as wide and twice as
+long, which cut the spread to 3.8 mV. The longer sinks no longer ran a few
+percent above the reference at high drain voltage, which lowered the
+nominal drop by 10 mV, so xva was lengthened from 20 to 24 um. The worst
+sample is now 157.0 mV.
+
+23. Wider VCM follower gave less headroom
+=========================================
+
+A 28 um xvb, meant to lower its VSG, raised it instead: in the kit's lv PMOS
+model a single finger wider than about 20 um needs more VSG at the same
+current (0.285 V at 20 um and 0.321 V at 28 um, at ss, 0 C and 10 nA). xvb
+stays at 20 um and the drop is set through xva.
+
+24. Operating point lost in one mismatch sample
+===============================================
+
+With every bias sink doubled in W and L, but xva still 20 um long, sample 2
+at slow_cold failed gmin and source stepping, and ngspice's fallback
+transient operating point ended in NaN. The same netlist converges with
+gmin=1e-15, or with a nodeset on any one block, so the circuit has a
+solution and only the convergence path failed. The committed design
+converges in every sample of ac at the three corners and of cmrr at
+slow_cold, but a later change can bring the failure back.
+
+25. Operating point lost on a change of HPSEL code
+==================================================
+
+On the schematic, slow_cold mismatch sample 22 of the ac bench failed its
+operating point after HPSEL changed from 01 to 10: gmin and source stepping
+failed, and the transient fallback stopped with the timestep too small. The
+noopiter option, which sends ngspice straight to gmin stepping, was dropped
+from the simulator options, and the sample converged. Every other figure of
+every bench at the three corners, schematic and extracted, stayed within
+0.2% (within 0.2 mV for the sub-millivolt pseudo-resistor voltages, and
+84.6 dB against 84.7 dB for the worst PSRR), so no false operating point of
+the kind in note 12 came back.
+
+26. First timepoint of a start-up with the inputs at VDD
+========================================================
+
+At the ff, 1.32 V, 0 C crossing the startup bench's start with the inputs
+at VDD failed its first timepoint with a 50 us step, on the extracted core.
+The 100 us ramp had been covered by two steps. The two 100 us starts now take
+a 1 us first step, and the start settles in 21.7 ms.

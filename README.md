@@ -50,32 +50,82 @@ VSS. IREF sinks a 20 nA reference current drawn from VDD.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/trefa.toml` on the
-schematic (no layout is drawn yet), with the benches in `benches/`. Each
+Every figure below is the worst over the runs at its corner: the nominal run
+and, for the mismatch rows, 30 fixed-seed samples (5 for the residue). Each
 input is driven through a Randles electrode model and each output carries
-1 pF. Mismatch rows use 30 fixed-seed samples (5 for the residue) at each
-corner.
+1 pF. Two runs are shown side by side.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Unit |
+- Schematic: `make schematic` (`signoff sim signoff/trefa.toml` over every
+  row's bench with `--schematic`), the whole channel on its schematic.
+- Extracted: `signoff run signoff/trefa.toml`, with trefa_ota and trefa_cmfb
+  simulated from their extraction (Magic, capacitance) and the other blocks
+  on their schematic. The tail headroom rows come from
+  `signoff sim signoff/trefa.toml ac` of the same netlists.
+
+Both runs are of the design at the commit that holds this table.
+
+| Figure | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.34 | 39.36 | 39.55 | 39.48 | 39.52 | dB |
+| Upper -3 dB corner | 200 to 600 | 356 | 370 | 353 | 346 | 360 | 342 | Hz |
+| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.108 | 0.089 | 0.372 | 0.128 | 0.108 | 0.403 | Hz |
+| Input-referred noise, 1 to 200 Hz | at most 7 | 4.04 | 3.81 | 4.40 | 4.04 | 3.81 | 4.40 | uVrms |
+| CMRR at 50 Hz, worst of 30 samples | at least 60 | 91.2 | 90.4 | 91.6 | 87.7 | 87.1 | 87.7 | dB |
+| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.7 | 89.7 | dB |
+| Power | at most 500 | 419 | | | 419 | | | nW |
+| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.27 | 39.35 | 39.56 | 39.42 | 39.51 | dB |
+| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 72.6 | 65.5 | 70.3 | 63.3 | 66.8 | 66.0 | dB |
+| Phase margin, differential loop | at least 45 | 93.6 | 94.1 | 94.0 | 92.6 | 93.2 | 92.9 | deg |
+| Phase margin, common-mode loop | at least 45 | 68.4 | 68.4 | 67.9 | 68.2 | 68.4 | 67.4 | deg |
+| Settling after a supply ramp, worst start | at most 200 | 29 | 42 | 19 | 29 | 42 | 19 | ms |
+| 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.27 | 39.34 | 39.56 | 39.43 | 39.49 | dB |
+| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | | | 184.4 | 156.9 | 224.2 | mV |
+| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | | | 183.9 | 156.8 | 223.0 | mV |
+| Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.53 | 4.79 | 2.13 | 4.55 | 4.80 | 2.20 | |
+| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.59 | 4.65 | 3.31 | 4.59 | 4.66 | 3.40 | |
+| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.94 | 3.27 | 3.60 | 3.93 | 3.26 | 3.63 | |
+
+The last five rows are the project's own. The schematic run took the tail
+headroom samples at tt only, because the rows were given their three corners
+after it. Power is judged at tt only. The ratio of the lower corners at HPSEL
+01 and 00 misses at fast_hot: at 70 C each pseudo-resistor device keeps a
+conductance that its gate cannot remove, which lifts code 00 (TREFA
+lower-corner selection, section 2, holds the three attempts). The comparison of the
+model with the transistors is not built yet. Both stand in `signoff/pending`.
+
+## 3. Drawn core
+
+trefa_ota and trefa_cmfb are drawn by one klayout.db script,
+`layout/trefa_core.py`, from the kit's SG13_dev PCells. Each input composite
+is split into four equal units per device level, placed ABBA BAAB with a
+dummy at each end in one n-well on the tail. The NMOS loads and the VCMFB
+diode are interdigitated 5:5:1 with end dummies inside a substrate-tie ring,
+and the CMFB pairs are interdigitated, each pair in its own n-well on its
+tail. The band-limiting and feedforward MIM capacitors sit beside the
+devices. The drawn cells are listed in the following table, from
+`signoff run signoff/trefa_core.toml`.
+
+| Cell | Size | Area | Wiring capacitance | DRC (kit deck) | LVS |
 |---|---|---|---|---|---|
-| Gain at 20 Hz | 38.5 to 40.5 | 39.48 | 39.39 | 39.41 | dB |
-| Upper -3 dB corner | 200 to 600 | 369 | 382 | 353 | Hz |
-| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.161 | 0.112 | 0.192 | Hz |
-| Input-referred noise, 1 to 200 Hz | at most 7 | 4.01 | 3.78 | 4.40 | uVrms |
-| CMRR at 50 Hz, worst of 30 samples | at least 60 | 89.0 | 88.4 | 89.7 | dB |
-| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.0 | 84.8 | 90.1 | dB |
-| Power | at most 500 | 442 | | | nW |
-| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.48 | 39.30 | 39.41 | dB |
-| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 69.0 | 62.5 | 70.8 | dB |
-| Phase margin, differential loop | at least 45 | 93.6 | 94.2 | 94.1 | deg |
-| Phase margin, common-mode loop | at least 45 | 68.3 | 68.3 | 68.2 | deg |
-| Settling after a supply ramp, worst start | at most 200 | 21 | 34 | 13 | ms |
+| trefa_ota | 162.6 x 130.3 um | 21,182 um2 | 492 fF | 0 errors | match |
+| trefa_cmfb | 66.1 x 56.8 um | 3,758 um2 | 144 fF | 0 errors | match |
 
-Both stretch rows (CMRR of at least 70 dB and PSRR of at least 50 dB) are
-met. Power is judged at tt only. The comparison of the model with the
-transistors is not built yet, and stands in `signoff/pending`.
+The core's own row, the common-mode phase margin of the drawn OTA and CMFB
+alone on the extracted netlists (bench `core`), is given below.
 
-## 3. Use
+| Row | Limit | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Common-mode phase margin, core | at least 45 | 68.4 | 68.6 | 67.7 | deg |
+
+The project's own rule script (`make rules`) measures LU.b and the
+wide-metal spacing rules on the built GDS and finds no violation. The worst
+distance from an N+ area outside a well to a substrate tie is 19.3 um in
+trefa_ota, and trefa_cmfb holds no N+ area outside a well.
+
+![trefa_ota](doc/trefa_ota.png)
+![trefa_cmfb](doc/trefa_cmfb.png)
+
+## 4. Use
 
 The main job runs the tone transient at tt and prints its gain and residue:
 
@@ -83,11 +133,25 @@ The main job runs the tone transient at tt and prints its gain and residue:
 make
 ```
 
-CI runs the unit tests and the whole sign-off:
+CI builds the core's GDS, then runs the unit tests, the project's own
+layout rules and the sign-off of the core and of the channel:
 
 ```
+make layout
 make test
 ```
+
+The other targets are listed in the following table. None of them runs in
+CI.
+
+| Target | Runs |
+|---|---|
+| `make rules` | LU.b and the wide-metal spacing rules on the built GDS |
+| `make plots` | the PNG of each drawn cell in `doc/` |
+| `make schematic` | every row's bench on the schematic of the whole channel |
+| `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges |
+| `make noise-shares` | the noise bench on the schematic at the three corners, summed by device group |
+| `make records` | the common-mode step and the HPSEL step during the tone |
 
 `make test` needs `signoff`, the project's sign-off command, which is
 installed on the machine and is not part of this project. Its last line is
@@ -96,7 +160,7 @@ everything that failed is listed in `signoff/pending`, the one list of what
 is not met or not built yet. `.ci/run` installs what the tests need and calls
 `make test`.
 
-## 4. Departures from the specification's device list
+## 5. Departures from the specification's device list
 
 The specification names sg13_lv devices and cap_cmim. The following devices
 are thick-oxide instead, each for the reason given.
@@ -107,11 +171,18 @@ are thick-oxide instead, each for the reason given.
 | OTA loads and their VCMFB diode | sg13_hv_nmos | sg13_lv_nmos reaches a gm/gds of only 30 to 60 in weak inversion, which left the OTA at 37 dB of open-loop gain |
 | Pseudo-resistors and the low-current devices of trefa_pseudores | sg13_hv_pmos, sg13_hv_nmos | a thin-oxide pseudo-resistor leaked 75 to 110 fA of gate current at fast_hot, against 30 fA allowed at GP |
 
+Every n-well on a node carried by less than 1 nA carries the kit's isolbox
+in the schematic, with its isosub tied to its NWell. It is no drawn device,
+but an estimate of the well's junction to the substrate, which the MOS
+models leave out.
+
 The CMFB is instantiated beside the OTA in `trefa_channel`, and VCMFB is a
 port of both, so that the loop bench can open the common-mode loop at the
 CMFB output.
 
-## 5. Documents
+## 6. Documents
 
 - `doc/design_review.rst`: findings of the plan review and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the channel at the crossings of the specification's ranges.
+- `doc/hpsel_ratios.rst`: the lower-corner codes and the attempts on their ratios.
