@@ -36,7 +36,7 @@ runs them. The corner parts of these runs come with the corners.
      - VCM has no defined drop and is loaded by IREP, so VCM and the tail headroom collapse at slow_cold with HPSEL 11.
      - high
      - VCM is VDD less the VSG difference of two PMOS at a density ratio of 400, less one hv input replica. The pseudo-resistor replica makes its own VCM-level node, and VCM drives gates only.
-     - ``ac`` prints VCM and the tail VSD at HPSEL 00 and 11: 0.443 V and 205 mV at both. ``tone_step`` steps HPSEL 00, 11, 00 during the tone: 205 mV tail VSD at 11, then 39.38 dB gain and 52.3 dB residue. Mismatch samples of this operating point are not run yet.
+     - ``ac`` prints VCM and the tail VSD at HPSEL 00 and 11: 0.443 V and 205 mV at both. ``tone_step`` steps HPSEL 00, 11, 00 during the tone: 205 mV tail VSD at 11, then 39.38 dB gain and 52.3 dB residue. The rows ``tail_headroom_00`` and ``tail_headroom_11`` hold the tail VSD at 150 mV (6 UT) or more over 30 mismatch samples at every corner. On the extracted core the worst sample gives 184.4, 156.9 and 224.2 mV at HPSEL 00 and 183.9, 156.8 and 223.0 mV at 11, at tt, slow_cold and fast_hot (``signoff sim signoff/trefa.toml ac``). The first run missed at slow_cold by 0.1 mV, and the bias sinks were lengthened (design failures, note 22).
    * - DR-3
      - Inputs charge through femtoamps for minutes after power-up, and a settle time on the output common mode alone cannot see it.
      - high
@@ -56,7 +56,7 @@ runs them. The corner parts of these runs come with the corners.
      - Cgd across Cf and a wrong slope factor move the gain and the upper corner.
      - medium
      - Cf is two 200 fF units and Cin 200 units. The band-limiting capacitors were sized on the simulated gm.
-     - ``ac``: 39.48 dB and 369 Hz. The ss, 0 C, wcs and ff, 70 C, bcs crossings are not run yet.
+     - ``ac``: 39.48 dB and 369 Hz. The four crossings of the specification's ranges are run by ``make crossings`` on the extracted core, and every locked row holds there (TREFA channel at the crossings, section 2).
    * - DR-7
      - NMOS load flicker was missing from the noise budget.
      - medium
@@ -139,3 +139,52 @@ schematic.
      - low
      - ``noise.sp`` no longer names schematic devices. ``make noise-shares`` runs the noise bench on the schematic at the three corners, and ``noise_shares.py`` sums the shares by device group, failing on an empty group or on shares that do not add up to the total.
      - See section 4.
+
+4. Noise shares
+===============
+
+The shares below come from ``make noise-shares``, the noise bench on the
+schematic of the whole channel at each corner, summed by device group by
+``noise_shares.py``. Each figure is the input-referred noise of the group
+over 1 to 200 Hz in uVrms, with its share of the total noise power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Group
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Input pair, bottom devices
+     - 2.58 (40.7%)
+     - 2.48 (42.4%)
+     - 2.74 (38.6%)
+   * - Input pair, top devices
+     - 1.53 (14.3%)
+     - 1.49 (15.4%)
+     - 1.61 (13.3%)
+   * - NMOS loads
+     - 2.67 (43.6%)
+     - 2.44 (40.9%)
+     - 2.98 (45.9%)
+   * - Pseudo-resistors
+     - 0.40 (1.0%)
+     - 0.33 (0.8%)
+     - 0.58 (1.7%)
+   * - Electrode resistors
+     - 0.29 (0.5%)
+     - 0.27 (0.5%)
+     - 0.31 (0.5%)
+   * - CMFB, bias and the rest
+     - under 0.001
+     - under 0.001
+     - 0.003
+   * - Total
+     - 4.04
+     - 3.81
+     - 4.40
+
+The loads weigh as much as the input pair, as DR-7 expected. The extracted
+core gives the same totals (4.04, 3.81 and 4.40 uVrms in the sign-off run),
+but names no devices, so its shares are not taken.

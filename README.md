@@ -59,8 +59,7 @@ input is driven through a Randles electrode model and each output carries
   row's bench with `--schematic`), the whole channel on its schematic.
 - Extracted: `signoff run signoff/trefa.toml`, with trefa_ota and trefa_cmfb
   simulated from their extraction (Magic, capacitance) and the other blocks
-  on their schematic. The tail headroom rows come from
-  `signoff sim signoff/trefa.toml ac` of the same netlists.
+  on their schematic.
 
 Both runs are of the design at the commit that holds this table.
 
@@ -71,7 +70,7 @@ Both runs are of the design at the commit that holds this table.
 | Lower -3 dB corner, HPSEL 00 | at most 1 | 0.108 | 0.089 | 0.372 | 0.128 | 0.108 | 0.403 | Hz |
 | Input-referred noise, 1 to 200 Hz | at most 7 | 4.04 | 3.81 | 4.40 | 4.04 | 3.81 | 4.40 | uVrms |
 | CMRR at 50 Hz, worst of 30 samples | at least 60 | 91.2 | 90.4 | 91.6 | 87.7 | 87.1 | 87.7 | dB |
-| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.7 | 89.7 | dB |
+| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.6 | 89.7 | dB |
 | Power | at most 500 | 419 | | | 419 | | | nW |
 | 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.27 | 39.35 | 39.56 | 39.42 | 39.51 | dB |
 | 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 72.6 | 65.5 | 70.3 | 63.3 | 66.8 | 66.0 | dB |
@@ -79,19 +78,19 @@ Both runs are of the design at the commit that holds this table.
 | Phase margin, common-mode loop | at least 45 | 68.4 | 68.4 | 67.9 | 68.2 | 68.4 | 67.4 | deg |
 | Settling after a supply ramp, worst start | at most 200 | 29 | 42 | 19 | 29 | 42 | 19 | ms |
 | 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.27 | 39.34 | 39.56 | 39.43 | 39.49 | dB |
-| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | | | 184.4 | 156.9 | 224.2 | mV |
-| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | | | 183.9 | 156.8 | 223.0 | mV |
+| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | 158.0 | 225.2 | 184.4 | 157.0 | 224.2 | mV |
+| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | 157.8 | 223.7 | 183.9 | 156.8 | 223.0 | mV |
 | Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.53 | 4.79 | 2.13 | 4.55 | 4.80 | 2.20 | |
 | Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.59 | 4.65 | 3.31 | 4.59 | 4.66 | 3.40 | |
 | Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.94 | 3.27 | 3.60 | 3.93 | 3.26 | 3.63 | |
 
-The last five rows are the project's own. The schematic run took the tail
-headroom samples at tt only, because the rows were given their three corners
-after it. Power is judged at tt only. The ratio of the lower corners at HPSEL
-01 and 00 misses at fast_hot: at 70 C each pseudo-resistor device keeps a
-conductance that its gate cannot remove, which lifts code 00 (TREFA
-lower-corner selection, section 2, holds the three attempts). The comparison of the
-model with the transistors is not built yet. Both stand in `signoff/pending`.
+The last five rows are the project's own. Power is judged at tt only. The
+ratio of the lower corners at HPSEL 01 and 00 misses at fast_hot, because at
+70 C each pseudo-resistor device keeps a conductance that its gate cannot
+remove, which lifts code 00 (TREFA lower-corner selection, section 2, holds
+the three attempts). The comparison of the model with the transistors is not
+built yet. Both stand in `signoff/pending`, and `make schematic` exits
+non-zero while the ratio misses.
 
 ## 3. Drawn core
 
