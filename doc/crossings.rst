@@ -14,8 +14,8 @@ The signed-off corners put slow devices with the low supply, cold and high
 MIM capacitance, and fast devices with the high supply, hot and low MIM
 capacitance. The specification's ranges also allow the four crossings listed
 below, which are run outside CI by ``make crossings``. Each runs the ac,
-noise, loop and startup benches once on the schematic, without mismatch
-samples, and judges the locked rows of the TREFA specification.
+noise, loop and startup benches once on the extracted core, without
+mismatch samples, and judges the locked rows of the TREFA specification.
 
 ================  =======  ======  ======  ===================
 Crossing          Process  VDD     Temp    MIM capacitance
@@ -29,10 +29,11 @@ ff_high_cold      ff       1.32 V  0 C     bcs (-10%)
 2. Results
 ==========
 
-Every figure in this section is from the schematic, in the run of
-``signoff sim crossings/trefa_crossings.toml ac noise loop startup --corner
-ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --samples 0``. Every locked
-row holds at every crossing, so no block was changed for them.
+Every figure in this section is from the run of ``make crossings``
+(``signoff sim crossings/trefa_crossings.toml ac noise loop startup``, no
+mismatch samples), with trefa_ota and trefa_cmfb simulated from their
+extraction and the other blocks on their schematic. Every locked row holds at
+every crossing.
 
 2.1 Gain, corners and operating point
 -------------------------------------
@@ -42,31 +43,29 @@ The ac bench gave the following figures, at HPSEL 00 unless a code is named.
 =============================  ==========  ============  ==========  ============  ============
 Figure                         ff_low_hot  ss_high_cold  ss_low_hot  ff_high_cold  Locked row
 =============================  ==========  ============  ==========  ============  ============
-Gain at 20 Hz (dB)             39.391      39.415        39.338      39.404        38.5 to 40.5
-Peak gain (dB)                 39.403      39.419        39.352      39.410
-Upper corner (Hz)              290.5       478.0         303.35      429.9         200 to 600
-Lower corner, 00 (Hz)          0.3541      0.1414        0.2527      0.2321        at most 1
-Lower corner, 01 (Hz)          0.8507      0.6779        0.5736      1.1217
-Lower corner, 10 (Hz)          3.009       3.209         1.933       5.324
-Lower corner, 11 (Hz)          11.005      12.697        7.040       20.746
-Ratio 01 to 00                 2.403       4.795         2.270       4.832
-Ratio 10 to 01                 3.537       4.734         3.370       4.747
-Ratio 11 to 10                 3.657       3.956         3.643       3.897
-v(GP) - v(OUTN) (mV)           -1.002      -0.286        -1.140      -0.216
-v(GN) - v(OUTP) (mV)           -0.998      -0.280        -1.148      -0.215
-Channel current, xrp1 (fA)     0.630       0.097         0.442       0.121
-Channel current, xrn1 (fA)     0.628       0.095         0.445       0.120
-DC current into GP (fA)        1.050       0.097         0.857       0.121
-DC current into GN (fA)        1.046       0.095         0.863       0.120
-Replica VSD, 00 (mV)           404.4       494.8         322.3       584.9
-Replica VSD, 11 (mV)           404.7       495.0         322.5       585.1
-VCM (V)                        0.4055      0.4948        0.3226      0.5852
-Output common mode (V)         0.3859      0.4813        0.3079      0.5672
-OTA tail VSD, 00 (mV)          247.4       175.8         225.2       195.1
-OTA tail VSD, 11 (mV)          246.4       175.5         224.1       194.9
+Gain at 20 Hz (dB)             39.524      39.560        39.469      39.567        38.5 to 40.5
+Upper corner (Hz)              283.1       441.5         285.8       399.1         200 to 600
+Lower corner, 00 (Hz)          0.3296      0.1384        0.2497      0.1729        at most 1
+Lower corner, 01 (Hz)          0.7242      0.6649        0.5565      0.8400
+Lower corner, 10 (Hz)          2.455       3.156         1.856       4.013
+Lower corner, 11 (Hz)          8.901       12.497        6.751       15.766
+Ratio 01 to 00                 2.197       4.805         2.228       4.859
+Ratio 10 to 01                 3.390       4.746         3.336       4.777
+Ratio 11 to 10                 3.626       3.960         3.636       3.929
+v(GP) - v(OUTN) (mV)           -1.142      -0.323        -1.206      -0.364
+v(GN) - v(OUTP) (mV)           -1.117      -0.232        -1.169      -0.241
+Channel current, xrp1 (fA)     0.619       0.105         0.444       0.149
+Channel current, xrn1 (fA)     0.605       0.076         0.430       0.098
+DC current into GP (fA)        1.097       0.105         0.883       0.149
+DC current into GN (fA)        1.073       0.076         0.855       0.098
+Replica VSD, 00 (mV)           416.4       498.6         324.3       601.1
+Replica VSD, 11 (mV)           416.8       498.8         324.6       601.3
+VCM (V)                        0.4179      0.4986        0.3247      0.6014
+Output common mode (V)         0.4050      0.4918        0.3168      0.5902
+OTA tail VSD, 00 (mV)          228.5       167.5         218.3       174.0
+OTA tail VSD, 11 (mV)          227.4       167.2         217.2       173.7
 =============================  ==========  ============  ==========  ============  ============
 
-The peak gain at codes 01, 10 and 11 lies within 0.03 dB of that at 00, and
 VCM does not move with the code.
 
 2.2 Noise and loops
@@ -77,14 +76,14 @@ The noise and loop benches gave the following figures.
 =============================  ==========  ============  ==========  ============  ============
 Figure                         ff_low_hot  ss_high_cold  ss_low_hot  ff_high_cold  Locked row
 =============================  ==========  ============  ==========  ============  ============
-Input noise, 1-200 Hz (uVrms)  4.393       3.773         4.584       3.660         at most 7
-Output noise (uVrms)           396.1       348.7         413.1       336.4
+Input noise, 1-200 Hz (uVrms)  4.389       3.805         4.616       3.681         at most 7
+Output noise (uVrms)           401.6       357.1         421.1       344.3
 Electrode Rs share (uVrms)     0.217       0.193         0.217       0.193
-Differential unity gain (Hz)   273.2       450.8         283.6       404.7
-Differential margin (deg)      93.8        93.6          94.1        93.7          at least 45
-Common-mode unity gain (kHz)   13.14       18.94         13.26       17.72
-Common-mode margin (deg)       71.2        64.4          72.2        64.0          at least 45
-Common-mode gain margin (dB)   41.7        40.3          41.8        40.3
+Differential unity gain (Hz)   270.8       424.2         271.8       383.6
+Differential margin (deg)      92.9        92.5          93.2        92.6          at least 45
+Common-mode unity gain (kHz)   12.49       17.21         12.21       16.28
+Common-mode margin (deg)       70.8        64.8          72.2        64.2          at least 45
+Common-mode gain margin (dB)   42.0        40.7          42.2        40.7
 =============================  ==========  ============  ==========  ============  ============
 
 2.3 Start-up
@@ -98,22 +97,23 @@ the inputs at 0 V.
 =============================  ==========  ============  ==========  ============  ============
 Figure                         ff_low_hot  ss_high_cold  ss_low_hot  ff_high_cold  Locked row
 =============================  ==========  ============  ==========  ============  ============
-Settling, start 1 (ms)         16.48       26.24         30.74       13.47         at most 200
-Settling, start 2 (ms)         16.45       26.26         30.73       13.48         at most 200
-Settling, start 3 (ms)         10.83       23.38         26.13       9.93          at most 200
-Gain after start (dB)          39.374      39.411        39.302      39.394
-Final output common mode (V)   0.3859      0.4813        0.3079      0.5672
+Settling, start 1 (ms)         23.75       32.36         37.03       21.73         at most 200
+Settling, start 2 (ms)         23.73       32.38         37.02       21.74         at most 200
+Settling, start 3 (ms)         19.03       29.63         32.58       18.83         at most 200
+Gain after start (dB)          39.514      39.559        39.448      39.564
+Final output common mode (V)   0.4050      0.4918        0.3168      0.5902
 =============================  ==========  ============  ==========  ============  ============
 
-The gain after start is the same for all three starts at each crossing.
+The gain after start is the same for all three starts at each crossing. The
+start with the inputs at VDD at ff_high_cold first failed its first
+timepoint, and the two 100 us starts now take a 1 us first step.
 
 3. Open item
 ============
 
-The ratio of the lower corners at HPSEL 01 and 00 is 2.40 at ff_low_hot and
-2.27 at ss_low_hot, against 4 within 30%. Both crossings are hot, as is
-fast_hot, where the ac run of the sign-off configuration gives 2.41 on the
-schematic. At 70 C each pseudo-resistor device keeps a
-conductance floor that its gate cannot remove and that grows with its width,
-so code 00 sits above a quarter of code 01. This ratio is a row of the
-project's own and carries no specification limit.
+The ratio of the lower corners at HPSEL 01 and 00 is 2.20 at ff_low_hot and
+2.23 at ss_low_hot, against 4 within 30%. Both crossings are hot, as is
+fast_hot, where the sign-off gives 2.20 on the extracted core. At 70 C each
+pseudo-resistor device keeps a conductance floor that its gate cannot remove
+and that grows with its width, so code 00 sits above a quarter of code 01.
+This ratio is a row of the project's own and carries no specification limit.
