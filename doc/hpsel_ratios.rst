@@ -81,9 +81,13 @@ that the device floor sets it.
 =========
 
 Attempt 3 is kept. It meets every ratio at tt and slow_cold and two of three
-at fast_hot. The 01 to 00 ratio stays open at 2.41 at fast_hot (2.40 at
-ff_low_hot and 2.27 at ss_low_hot, from the crossings runs). No device width
-meets both ends, so meeting it needs a change of the pseudo-resistor scheme,
-which needs a review of its own.
-Gain, upper corner, code 00 lower corner, noise, power and start-up hold
-their locked rows with attempt 3.
+at fast_hot, where the 01 to 00 ratio was 2.41 on the schematic of that
+attempt. The bias sinks were later lengthened to hold the tail headroom
+under mismatch, which brought IREP down to its design value at fast_hot
+(5.1 nA from 7.7 nA), so the leakage floor weighs more at code 00. The
+sign-off on the extracted core now gives 4.55, 4.80 and 2.20 for the 01 to
+00 ratio at tt, slow_cold and fast_hot, and the crossings give 2.20 at
+ff_low_hot and 2.23 at ss_low_hot. No device width meets both ends, so
+meeting the ratio needs a change of the pseudo-resistor scheme, which needs
+a review of its own. Gain, upper corner, code 00 lower corner, noise, power
+and start-up hold their locked rows.
