@@ -36,7 +36,7 @@ runs them. The corner parts of these runs come with the corners.
      - VCM has no defined drop and is loaded by IREP, so VCM and the tail headroom collapse at slow_cold with HPSEL 11.
      - high
      - VCM is VDD less the VSG difference of two PMOS at a density ratio of 400, less one hv input replica. The pseudo-resistor replica makes its own VCM-level node, and VCM drives gates only.
-     - ``ac`` prints VCM and the tail VSD at HPSEL 00 and 11: 0.443 V and 205 mV at both. ``tone_step`` steps HPSEL 00, 11, 00 during the tone: 205 mV tail VSD at 11, then 39.38 dB gain and 52.3 dB residue. The rows ``tail_headroom_00`` and ``tail_headroom_11`` hold the tail VSD at 150 mV (6 UT) or more over 30 mismatch samples at every corner. On the extracted core the worst sample gives 184.4, 156.9 and 224.2 mV at HPSEL 00 and 183.9, 156.8 and 223.0 mV at 11, at tt, slow_cold and fast_hot (``signoff sim signoff/trefa.toml ac``). The first run missed at slow_cold by 0.1 mV, and the bias sinks were lengthened (design failures, note 22).
+     - ``ac`` prints VCM and the tail VSD at HPSEL 00 and 11: 0.443 V and 205 mV at both. ``tone_step`` steps HPSEL 00, 11, 00 during the tone: 205 mV tail VSD at 11, then 39.38 dB gain and 52.3 dB residue. The rows ``tail_headroom_00`` and ``tail_headroom_11`` hold the tail VSD at 150 mV (6 UT) or more over 30 mismatch samples at every corner. On the extracted core the worst sample gives 184.4, 156.9 and 224.2 mV at HPSEL 00 and 183.9, 156.8 and 223.0 mV at 11, at tt, slow_cold and fast_hot (``signoff sim signoff/trefa.toml ac``). The first run missed at slow_cold by 0.1 mV, and the bias sinks were lengthened (TREFA design notes, section 22).
    * - DR-3
      - Inputs charge through femtoamps for minutes after power-up, and a settle time on the output common mode alone cannot see it.
      - high
