@@ -29,12 +29,13 @@ records:
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
 
-# Noise by device group on the schematic; each run empties the bench's folder
+# Noise by device group on the schematic, each corner in a folder of its own
 noise-shares:
 	mkdir -p build/noise_shares
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --samples 0 || exit 1; \
-	  $(PYTHON) benches/noise_shares.py build/signoff/trefa.sim.noise/spec/noise/$$corner/noise_shares.txt \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --samples 0 \
+	    --out build/noise_shares/$$corner || exit 1; \
+	  $(PYTHON) benches/noise_shares.py build/noise_shares/$$corner/spec/noise/$$corner/noise_shares.txt \
 	    > build/noise_shares/$$corner.txt; status=$$?; \
 	  cat build/noise_shares/$$corner.txt; test $$status -eq 0 || exit 1; \
 	done

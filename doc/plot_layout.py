@@ -66,7 +66,7 @@ def plot(gds, png, width, height):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     properties = kit_properties()
-    view.load_layout(str(gds), True)
+    view.show_layout(layout, True)
     if properties:
         view.load_layer_props(str(properties))
     else:
