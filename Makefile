@@ -25,7 +25,7 @@ tone:
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0
 
 # Cross-check runs that no row judges, kept for the design review table
-records:
+records: noise-record
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
 
@@ -82,7 +82,7 @@ plots: layout
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: unit rules signoff
+test: unit model-test rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -98,3 +98,38 @@ pending:
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Channel model
+# ============================================================================
+IVERILOG     ?= /usr/local/bin/iverilog
+VVP          ?= /usr/local/bin/vvp
+MODEL_PARAMS ?= build/model/tt/params.txt
+MODEL_KNOWN  := tests/cases/model_known.params
+
+.PHONY: model-tools model-test noise-record
+
+model-tools:
+	@for tool in $(IVERILOG) $(VVP); do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+# The known file must pass, and a garbled and a missing file must each stop
+# the model with its own message.
+model-test: model-tools
+	mkdir -p build/model_test
+	$(IVERILOG) -g2012 -o build/model_test/channel.vvp model/trefa_channel.sv model/trefa_channel_tb.sv
+	$(VVP) build/model_test/channel.vvp +params=$(MODEL_KNOWN)
+	! $(VVP) build/model_test/channel.vvp +params=tests/cases/model_garbled.params \
+	    > build/model_test/garbled.log 2>&1
+	grep -q "value of 'cp' can't be read" build/model_test/garbled.log
+	! $(VVP) build/model_test/channel.vvp +params=build/model_test/no_such.params \
+	    > build/model_test/missing.log 2>&1
+	grep -q "no_such.params can't be opened" build/model_test/missing.log
+
+# 60 s of the quiet channel at HPSEL 00, then its input-referred density
+noise-record: model-tools
+	mkdir -p build/records
+	$(IVERILOG) -g2012 -o build/records/record.vvp model/trefa_channel.sv model/trefa_record_tb.sv
+	$(VVP) build/records/record.vvp +params=$(MODEL_PARAMS) +record=build/records/noise_60s.txt
+	$(PYTHON) model/spectrum.py build/records/noise_60s.txt $(MODEL_PARAMS) build/records/noise_60s_spectrum.txt
