@@ -62,7 +62,7 @@ module trefa_channel #(
   // Run state
   // ==========================================================================
   real    step_s, sample_rate;
-  integer seed;
+  integer seed, seed_start;
   bit     noise_on;
   bit     started;
   integer code, last_code;
@@ -387,6 +387,7 @@ module trefa_channel #(
     compute_figures();
 
     seed       = integer_plusarg("seed", DEFAULT_SEED);
+    seed_start = seed;
     noise_flag = integer_plusarg("noise", 1);
     if (noise_flag != 0 && noise_flag != 1)
       $fatal(1, "trefa_channel: +noise must be 0 or 1");
