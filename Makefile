@@ -98,3 +98,14 @@ pending:
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Model against the transistors
+# ============================================================================
+.PHONY: model
+
+# One run folder per corner; each holds the parameter file that its blocks gave
+model: layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
