@@ -133,3 +133,14 @@ noise-record: model-tools
 	$(IVERILOG) -g2012 -o build/records/record.vvp model/trefa_channel.sv model/trefa_record_tb.sv
 	$(VVP) build/records/record.vvp +params=$(MODEL_PARAMS) +record=build/records/noise_60s.txt
 	$(PYTHON) model/spectrum.py build/records/noise_60s.txt $(MODEL_PARAMS) build/records/noise_60s_spectrum.txt
+
+# ============================================================================
+# Model against the transistors
+# ============================================================================
+.PHONY: model
+
+# One run folder per corner; each holds the parameter file that its blocks gave
+model: layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
