@@ -104,7 +104,7 @@ clean:
 # ============================================================================
 IVERILOG     ?= /usr/local/bin/iverilog
 VVP          ?= /usr/local/bin/vvp
-MODEL_PARAMS ?= build/model/tt/params.txt
+MODEL_PARAMS ?= build/model/tt/spec/model/tt/params.txt
 MODEL_KNOWN  := tests/cases/model_known.params
 
 .PHONY: model-tools model-test noise-record
@@ -128,7 +128,7 @@ model-test: model-tools
 	grep -q "no_such.params can't be opened" build/model_test/missing.log
 
 # 60 s of the quiet channel at HPSEL 00, then its input-referred density
-noise-record: model-tools
+noise-record: model-tools $(MODEL_PARAMS)
 	mkdir -p build/records
 	$(IVERILOG) -g2012 -o build/records/record.vvp model/trefa_channel.sv model/trefa_record_tb.sv
 	$(VVP) build/records/record.vvp +params=$(MODEL_PARAMS) +record=build/records/noise_60s.txt
@@ -138,6 +138,9 @@ noise-record: model-tools
 # Model against the transistors
 # ============================================================================
 .PHONY: model
+
+build/model/tt/spec/model/tt/params.txt: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
 
 # One run folder per corner; each holds the parameter file that its blocks gave
 model: layout
