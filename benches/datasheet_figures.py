@@ -5,18 +5,17 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-TONE_HZ        = 10.0
-HD3_LIMIT_PCT  = 1.0
-WINDOW_PERIODS = 1
-RECOVERY_DB    = 1.0
+TONE_HZ         = 10.0
+HD3_LIMIT_PCT   = 1.0
+WINDOW_PERIODS  = 1
+RECOVERY_DB     = 1.0
 CONFIRM_WINDOWS = 10
-STEP_FRACTION  = 0.02
+STEP_FRACTION   = 0.02
 NOISE_POINTS_HZ = (1.0, 10.0, 100.0)
-HPSEL_CODES    = ("00", "01", "10", "11")
+HPSEL_CODES     = ("00", "01", "10", "11")
 
 
 class FigureError(Exception):
@@ -118,7 +117,7 @@ def whole_periods(times, frequency):
     end = times[0] + periods / frequency
     step = (times[-1] - times[0]) / (len(times) - 1)
     count = sum(1 for time in times if time < end - step / 2)
-    return count, periods
+    return count
 
 
 # ============================================================================
@@ -126,7 +125,7 @@ def whole_periods(times, frequency):
 # ============================================================================
 def harmonics(path):
     columns = read_columns(path, ["time", "vin", "vout"])
-    count, _ = whole_periods(columns["time"], TONE_HZ)
+    count = whole_periods(columns["time"], TONE_HZ)
     times = columns["time"][:count]
     (vin,) = fit_tones(times, columns["vin"][:count], [TONE_HZ], drift_order=0)
     out = fit_tones(times, columns["vout"][:count], [TONE_HZ, 2 * TONE_HZ, 3 * TONE_HZ], drift_order=1)
@@ -164,8 +163,10 @@ def linearity(folder):
     print(f"{'input_mv':>9} {'gain_db':>8} {'hd2_pct':>9} {'hd3_pct':>9}")
     for result in results:
         print(f"{result['input_mv']:9.3f} {result['gain_db']:8.3f} {result['hd2_pct']:9.4f} {result['hd3_pct']:9.4f}")
-    for result in results:
-        label = f"{result['input_mv']:.0f}mv"
+    labels = [f"{result['input_mv']:.0f}mv" for result in results]
+    if len(set(labels)) != len(labels):
+        raise FigureError(f"two amplitudes round to the same whole millivolt: {', '.join(labels)}")
+    for label, result in zip(labels, results):
         print(f"hd3_pct_{label} = {result['hd3_pct']:.5g}")
         print(f"hd2_pct_{label} = {result['hd2_pct']:.5g}")
 
@@ -302,7 +303,9 @@ def recovery(folder):
         print(f"not confirmed: the 10 Hz gain is back within {RECOVERY_DB:g} dB only over the last "
               f"{len(windows) - index} windows, from {windows[index][0]:.2f} s after the step")
     else:
-        print(f"recovery_s = {windows[index][0]:.4g}")
+        # The figure is the end of the first window from which every window
+        # holds, an upper bound with a resolution of one window.
+        print(f"recovery_s = {windows[index][0] + result['window_s']:.4g}")
     return result
 
 

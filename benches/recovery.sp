@@ -1,6 +1,8 @@
 * trefa recovery: 10 Hz gain after a 50 mV differential electrode step
 .include "fixture.spice"
 
+* 10 s costs about 2 min of CPU at tt. The gain returns within a few tenths
+* of a second, and the output offset decays by the lower corner, about 1.2 s.
 .param run_s = 10
 
 * ============================================================================

@@ -128,7 +128,7 @@ def test_recovery_known(cases, tmp_path, name):
     assert code == 0, output
     assert found["gain_before_step_db"] == pytest.approx(40.0, abs=0.01)
     assert found["gain_first_window_db"] == pytest.approx(20.0, abs=0.05)
-    assert found["recovery_s"] == pytest.approx(0.2, abs=1e-6)
+    assert found["recovery_s"] == pytest.approx(0.3, abs=1e-6)
     assert found["gain_end_db"] == pytest.approx(40.0, abs=0.01)
     sign = "" if name == "rising" else "-"
     assert f"step of {sign}50.0 mV at 0.6000 s" in output
@@ -137,7 +137,7 @@ def test_recovery_known(cases, tmp_path, name):
 def test_recovery_must_stay(cases, tmp_path):
     code, found, output = run("recovery", recovery_folder(cases, tmp_path, "relapse"))
     assert code == 0, output
-    assert found["recovery_s"] == pytest.approx(0.3, abs=1e-6)
+    assert found["recovery_s"] == pytest.approx(0.4, abs=1e-6)
 
 
 def test_recovery_not_reached(cases, tmp_path):
@@ -236,6 +236,15 @@ def test_truncated_record_fails(cases, tmp_path):
     code, found, output = run("recovery", tmp_path)
     assert code == 1
     assert "recovery_s" not in found
+
+
+def test_same_amplitude_twice_fails(cases, tmp_path):
+    shutil.copy(cases / "linearity_cases" / "linearity_3.txt", tmp_path / "linearity_3.txt")
+    shutil.copy(cases / "linearity_cases" / "linearity_3.txt", tmp_path / "linearity_30.txt")
+    code, found, output = run("linearity", tmp_path)
+    assert code == 1
+    assert found == {}
+    assert "same whole millivolt" in output
 
 
 def test_time_out_of_order_fails(cases, tmp_path):
