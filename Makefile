@@ -53,6 +53,35 @@ crossings: layout
 	    --samples 0 -j 2 --out build/crossings
 
 # ============================================================================
+# Datasheet runs and plots
+# ============================================================================
+# Each run is named sheet-BENCH-CORNER and writes build/sheet/BENCH_CORNER,
+# with the CPU time of its signoff command beside it.
+SHEET_BENCHES := linearity recovery ac_curves noise_density
+SHEET_RUNS    := $(foreach bench,$(SHEET_BENCHES),$(foreach corner,$(CORNERS),sheet-$(bench)-$(corner))) \
+                 sheet-tone_trace-tt
+
+.PHONY: datasheet datasheet-runs datasheet-plots $(SHEET_RUNS)
+
+datasheet: layout
+	$(MAKE) -j 2 datasheet-runs
+	$(MAKE) datasheet-plots
+
+datasheet-runs: $(SHEET_RUNS)
+
+# The log is printed once the run ends, so two runs at once never interleave.
+$(SHEET_RUNS):
+	@mkdir -p build/sheet
+	@run=$(word 2,$(subst -, ,$@))_$(word 3,$(subst -, ,$@)); \
+	/usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/sheet/$$run.cpu \
+	  $(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$@)) --corner $(word 3,$(subst -, ,$@)) \
+	    --samples 0 --out build/sheet/$$run > build/sheet/$$run.log 2>&1; status=$$?; \
+	echo "== $$run"; cat build/sheet/$$run.log build/sheet/$$run.cpu; exit $$status
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py build/sheet doc
+
+# ============================================================================
 # Generated netlists
 # ============================================================================
 caps: spice/trefa_caps.spice
