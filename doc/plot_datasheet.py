@@ -122,7 +122,7 @@ def noise(runs, out, model_record):
     title = f"Input-referred noise density ({SOURCE})"
     if model_record.is_file():
         frequency, density = read_model_record(model_record)
-        axis.loglog(frequency, density * 1e9, "k--", label="model, 60 s record")
+        axis.loglog(frequency, density * 1e9, "k--", label="model, 60 s record, tt parameters")
     else:
         title += ", no model record"
         print(f"no model record at {model_record}, the noise plot goes without it")
