@@ -112,23 +112,23 @@ schematic.
    * - DR-9
      - A 50 mV electrode step leaves the channel saturated for seconds.
      - medium
-     - None within the pins. The recovery is to be measured and stated in the datasheet.
-     - Not run yet. The step bench comes with the datasheet and stands in the pending list.
+     - None within the pins. The recovery is measured and stated in the datasheet.
+     - ``recovery`` (``make datasheet``, extracted, 10 s runs): the 10 Hz gain is back within 1 dB 0.3, 1.4 and 0.1 s after the step at tt, slow_cold and fast_hot. The saturated output drives the pseudo-resistor hard on, and v(GP) - v(GN) falls from 21 mV to under 1 mV within about 50 ms, so the case's seconds do not occur.
    * - DR-10
      - The linear input range is a few millivolts at slow_cold.
      - medium
-     - None now. The distortion against amplitude is to be measured and stated in the datasheet.
-     - Not run yet. The distortion bench comes with the datasheet and stands in the pending list.
+     - None now. The distortion against amplitude is measured and stated in the datasheet.
+     - ``linearity`` (``make datasheet``, extracted): HD3 reaches 1% at 3.79, 1.51 and 2.95 mV peak at tt, slow_cold and fast_hot.
    * - DR-11
      - A model gain with Cf from the bank alone misses the OTA's own capacitance across Cf.
      - high
-     - The model is to use Cf plus the OTA's input-to-opposite-output capacitance, taken from a bench of the extracted OTA.
-     - Not run yet. It comes with the model, which stands in the pending list.
+     - The model uses Cf plus the OTA's input-to-opposite-output capacitance, taken from a bench of the extracted OTA.
+     - ``model`` (``make model``): C_fb is 7.37, 7.21 and 7.57 fF on the extracted OTA at tt, slow_cold and fast_hot, and the model's 20 Hz gain differs from the transistors' by 0.011, 0.009 and 0.019 dB.
    * - DR-12
      - A circuit fault that patches the CMFB schematic changes nothing that is simulated once the CMFB is drawn.
      - high
      - The channel's circuit fault doubles the width of the IBP sink in trefa_bias. The CMFB slip is a layout fault of the core: its patch swaps the sensing pairs' drains in the drawing script, and its build reruns the script.
-     - The doubled IBP sink gave f_upper 678.5 Hz at fast_hot on the schematic, outside 200 to 600 Hz. The faults checks of both configurations run in CI.
+     - The doubled IBP sink gave f_upper 678.5 Hz at fast_hot on the schematic, outside 200 to 600 Hz. A second circuit fault drops the last unit of every bank in the capacitor generator (Cf of one unit), which gives a model gain of 45.07 dB at tt and fails the project's own row on the model's gain. The faults checks of both configurations run in CI.
    * - DR-13
      - The replica's self-cascode partner sits in a leaking well of its own, which pulls the replica drain down.
      - low

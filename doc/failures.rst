@@ -240,3 +240,41 @@ At the ff, 1.32 V, 0 C crossing the startup bench's start with the inputs
 at VDD failed its first timepoint with a 50 us step, on the extracted core.
 The 100 us ramp had been covered by two steps. The two 100 us starts now take
 a 1 us first step, and the start settles in 21.7 ms.
+
+27. Command bench decks without the kit's device models
+=======================================================
+
+The model bench's own ngspice runs loaded no PSP models, because a command
+bench's run folder holds no .spiceinit. The bench writes its own .spiceinit
+into its run folder, naming the kit's compiled models and one thread.
+
+28. Feedback capacitance counted twice in the model's load
+==========================================================
+
+The first output-load figure took the admittance of the held outputs, which
+holds C_fb, and the model adds C_fb again through Cf_eff. C_fb is now taken
+out of c_load, and the bench's test on linear stand-in cells covers it.
+
+29. Icarus string and plusarg handling in the model
+===================================================
+
+Icarus 13 read a carriage return escape as the letter r, which cut the first
+letter off parameter names, and accepted a non-numeric seed plusarg with only
+a warning. The model compares characters by byte code and parses plusargs as
+strings with $sscanf, so either slip now stops the run.
+
+30. Aliasing in the model's noise record
+========================================
+
+A plain decimation of the 100 kHz model output to 1 kHz would fold the noise
+above 500 Hz into the band. The record testbench filters the output with a
+sixth-order 400 Hz Butterworth section before it writes the samples.
+
+31. Edge in the window before the electrode step
+================================================
+
+The recovery script found the step one sample late, so the window before the
+step held part of the edge and read 0.27 dB high on a test case. The step now
+starts at the last sample still on the tone, and each window fits an offset,
+a slope and a curvature along with the tone.
+

@@ -53,44 +53,48 @@ VSS. IREF sinks a 20 nA reference current drawn from VDD.
 Every figure below is the worst over the runs at its corner: the nominal run
 and, for the mismatch rows, 30 fixed-seed samples (5 for the residue). Each
 input is driven through a Randles electrode model and each output carries
-1 pF. Two runs are shown side by side.
+1 pF. Three runs are shown side by side.
 
 - Schematic: `make schematic` (`signoff sim signoff/trefa.toml` over every
   row's bench with `--schematic`), the whole channel on its schematic.
 - Extracted: `signoff run signoff/trefa.toml`, with trefa_ota and trefa_cmfb
   simulated from their extraction (Magic, capacitance) and the other blocks
   on their schematic.
+- Model: `make model`, the real-number model with parameters from block
+  benches at each corner (core extracted). Its noise leaves out the
+  electrodes, and its power is its supply current at 1.2 V.
 
-Both runs are of the design at the commit that holds this table.
+All three runs are of the design at the commit that holds this table.
 
-| Figure | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|---|---|---|---|
-| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.34 | 39.36 | 39.55 | 39.48 | 39.52 | dB |
-| Upper -3 dB corner | 200 to 600 | 356 | 370 | 353 | 346 | 360 | 342 | Hz |
-| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.108 | 0.089 | 0.372 | 0.128 | 0.108 | 0.403 | Hz |
-| Input-referred noise, 1 to 200 Hz | at most 7 | 4.04 | 3.81 | 4.40 | 4.04 | 3.81 | 4.40 | uVrms |
-| CMRR at 50 Hz, worst of 30 samples | at least 60 | 91.2 | 90.4 | 91.6 | 87.7 | 87.1 | 87.7 | dB |
-| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.6 | 89.7 | dB |
-| Power | at most 500 | 419 | | | 419 | | | nW |
-| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.27 | 39.35 | 39.56 | 39.42 | 39.51 | dB |
-| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 72.6 | 65.5 | 70.3 | 63.3 | 66.8 | 66.0 | dB |
-| Phase margin, differential loop | at least 45 | 93.6 | 94.1 | 94.0 | 92.6 | 93.2 | 92.9 | deg |
-| Phase margin, common-mode loop | at least 45 | 68.4 | 68.4 | 67.9 | 68.2 | 68.4 | 67.4 | deg |
-| Settling after a supply ramp, worst start | at most 200 | 29 | 42 | 19 | 29 | 42 | 19 | ms |
-| 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.27 | 39.34 | 39.56 | 39.43 | 39.49 | dB |
-| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | 158.0 | 225.2 | 184.4 | 157.0 | 224.2 | mV |
-| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | 157.8 | 223.7 | 183.9 | 156.8 | 223.0 | mV |
-| Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.53 | 4.79 | 2.13 | 4.55 | 4.80 | 2.20 | |
-| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.59 | 4.65 | 3.31 | 4.59 | 4.66 | 3.40 | |
-| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.94 | 3.27 | 3.60 | 3.93 | 3.26 | 3.63 | |
+| Figure | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Model tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.34 | 39.36 | 39.55 | 39.48 | 39.52 | 39.54 | 39.47 | 39.50 | dB |
+| Upper -3 dB corner | 200 to 600 | 356 | 370 | 353 | 346 | 360 | 342 | 339 | 349 | 335 | Hz |
+| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.108 | 0.089 | 0.372 | 0.128 | 0.108 | 0.403 | 0.132 | 0.112 | 0.422 | Hz |
+| Input-referred noise, 1 to 200 Hz | at most 7 | 4.04 | 3.81 | 4.40 | 4.04 | 3.81 | 4.40 | 4.02 | 3.79 | 4.38 | uVrms |
+| CMRR at 50 Hz, worst of 30 samples | at least 60 | 91.2 | 90.4 | 91.6 | 87.7 | 87.1 | 87.7 |  | |  | dB |
+| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.6 | 89.7 |  | |  | dB |
+| Power | at most 500 | 419 | | | 419 | | | 419 | |  | nW |
+| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.27 | 39.35 | 39.56 | 39.42 | 39.51 |  | |  | dB |
+| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 72.6 | 65.5 | 70.3 | 63.3 | 66.8 | 66.0 |  | |  | dB |
+| Phase margin, differential loop | at least 45 | 93.6 | 94.1 | 94.0 | 92.6 | 93.2 | 92.9 |  | |  | deg |
+| Phase margin, common-mode loop | at least 45 | 68.4 | 68.4 | 67.9 | 68.2 | 68.4 | 67.4 |  | |  | deg |
+| Settling after a supply ramp, worst start | at most 200 | 29 | 42 | 19 | 29 | 42 | 19 |  | |  | ms |
+| 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.27 | 39.34 | 39.56 | 39.43 | 39.49 |  | |  | dB |
+| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | 158.0 | 225.2 | 184.4 | 157.0 | 224.2 |  | |  | mV |
+| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | 157.8 | 223.7 | 183.9 | 156.8 | 223.0 |  | |  | mV |
+| Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.53 | 4.79 | 2.13 | 4.55 | 4.80 | 2.20 |  | |  | |
+| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.59 | 4.65 | 3.31 | 4.59 | 4.66 | 3.40 |  | |  | |
+| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.94 | 3.27 | 3.60 | 3.93 | 3.26 | 3.63 |  | |  | |
 
 The last five rows are the project's own. Power is judged at tt only. The
 ratio of the lower corners at HPSEL 01 and 00 misses at fast_hot, because at
 70 C each pseudo-resistor device keeps a conductance that its gate cannot
 remove, which lifts code 00 (TREFA lower-corner selection, section 2, holds
-the three attempts). The comparison of the model with the transistors is not
-built yet. Both stand in `signoff/pending`, and `make schematic` exits
-non-zero while the ratio misses.
+the three attempts). It stands in `signoff/pending`, and `make schematic`
+exits non-zero while the ratio misses. The model row takes its parameters
+from block benches with the core extracted, and differs from the
+transistors by 0.011, 0.009 and 0.019 dB at tt, slow_cold and fast_hot.
 
 ## 3. Drawn core
 
@@ -150,7 +154,11 @@ CI.
 | `make schematic` | every row's bench on the schematic of the whole channel |
 | `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges |
 | `make noise-shares` | the noise bench on the schematic at the three corners, summed by device group |
-| `make records` | the common-mode step and the HPSEL step during the tone |
+| `make records` | the common-mode step and the HPSEL step during the tone, and a 60 s noise record of the model with its spectrum |
+| `make model` | the model bench at the three corners, which writes each corner's parameter file |
+| `make model-test` | the model's self-checking testbench in Icarus (also part of `make test`) |
+| `make datasheet` | the linearity, recovery and curve benches at the three corners, then the datasheet plots |
+| `make datasheet-plots` | the datasheet plots from runs already in `build/sheet` |
 
 `make test` needs `signoff`, the project's sign-off command, which is
 installed on the machine and is not part of this project. Its last line is
@@ -181,7 +189,27 @@ CMFB output.
 
 ## 6. Documents
 
+- `doc/datasheet.rst`: the channel's datasheet.
 - `doc/design_review.rst`: findings of the plan review and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: the channel at the crossings of the specification's ranges.
 - `doc/hpsel_ratios.rst`: the lower-corner codes and the attempts on their ratios.
+
+## 7. Regenerating the datasheet
+
+The datasheet's plots and the figures of its sections 7 to 11 come from runs
+outside CI. The plots need matplotlib for `/usr/bin/python3` (Debian's
+python3-matplotlib). They are regenerated as follows:
+
+```
+make layout
+make model
+make records
+make datasheet
+```
+
+`make datasheet` ends with `make datasheet-plots`, which writes the PNGs in
+`doc/`. The tables in `doc/datasheet.rst` are typed from the runs that each
+section names, and the electrical characteristics from `signoff run
+signoff/trefa.toml`.
+
