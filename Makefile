@@ -168,7 +168,7 @@ noise-record: model-tools $(MODEL_PARAMS)
 # ============================================================================
 .PHONY: model
 
-build/model/tt/spec/model/tt/params.txt: layout
+build/model/tt/spec/model/tt/params.txt: $(GDS) $(wildcard spice/*.spice) benches/model.py $(wildcard benches/model/*.sp)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
 
 # One run folder per corner; each holds the parameter file that its blocks gave
