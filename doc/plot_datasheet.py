@@ -49,7 +49,7 @@ def columns(path, names):
 
 
 def read_model_record(path):
-    """Frequency and density of the model's noise record, header line optional."""
+    """Frequency and density of the model's noise record, '#' lines skipped."""
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
@@ -58,8 +58,7 @@ def read_model_record(path):
         try:
             rows.append((float(fields[0]), float(fields[1])))
         except (ValueError, IndexError):
-            if rows:
-                raise PlotError(f"{path}: '{line[:60]}' can't be read")
+            raise PlotError(f"{path}: '{line[:60]}' can't be read")
     if len(rows) < 2:
         raise PlotError(f"{path} holds fewer than two rows")
     data = np.array(rows)

@@ -76,7 +76,7 @@ def test_every_plot_written(runs, tmp_path):
 
 def test_model_record_overlaid(runs, tmp_path):
     record = tmp_path / "noise_60s_spectrum.txt"
-    record.write_text("frequency_hz density_v_per_rthz\n1 1e-6\n10 3.2e-7\n100 1e-7\n")
+    record.write_text("# frequency_hz  density_v_per_rthz\n1 1e-6\n10 3.2e-7\n100 1e-7\n")
     code, output = plot(runs, tmp_path, "--model-record", str(record))
     assert code == 0, output
     assert "no model record" not in output
@@ -84,7 +84,7 @@ def test_model_record_overlaid(runs, tmp_path):
 
 def test_garbled_model_record_fails(runs, tmp_path):
     record = tmp_path / "noise_60s_spectrum.txt"
-    record.write_text("frequency_hz density_v_per_rthz\n1 1e-6\n10 garbled\n")
+    record.write_text("# frequency_hz  density_v_per_rthz\n1 1e-6\n10 garbled\n")
     code, output = plot(runs, tmp_path, "--model-record", str(record))
     assert code == 1
     assert "can't be read" in output
