@@ -278,3 +278,18 @@ step held part of the edge and read 0.27 dB high on a test case. The step now
 starts at the last sample still on the tone, and each window fits an offset,
 a slope and a curvature along with the tone.
 
+
+32. Sign of the pseudo-resistor conductance
+===========================================
+
+The first probe of the pseudo-resistor bench took the through conductance
+from the current of the holding source, which ngspice counts into its plus
+node, and gave a negative resistance. The decks now print the current into
+each held node, and the bench's test on linear stand-in cells fixes the sign.
+
+33. Noise band one grid step short
+==================================
+
+A .noise sweep of ten points a decade from 1 Hz ends at 199.5 Hz, so the
+fit's check that the spectrum spans 1 to 200 Hz failed. The check allows one
+grid step at each end of the band.
