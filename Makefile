@@ -21,16 +21,16 @@ all: tone
 # ============================================================================
 # Main job
 # ============================================================================
-tone:
+tone: layout
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0
 
 # Cross-check runs that no row judges, kept for the design review table
-records: noise-record
+records: layout noise-record
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner tt
 	$(SIGNOFF) sim $(CONFIG) tone_step --corner tt
 
 # Noise by device group on the schematic, each corner in a folder of its own
-noise-shares:
+noise-shares: layout
 	mkdir -p build/noise_shares
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --schematic --samples 0 \
@@ -42,7 +42,7 @@ noise-shares:
 
 # Every row's bench on the schematic of the whole channel, beside the sign-off
 # on the extracted core
-schematic:
+schematic: layout
 	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup \
 	    --schematic -j 4 --out build/schematic
 

@@ -130,19 +130,25 @@ trefa_ota, and trefa_cmfb holds no N+ area outside a well.
 
 ## 4. Use
 
-The main job runs the tone transient at tt and prints its gain and residue:
+Two commands serve a new user. The main job builds the GDS that it needs and
+runs the tone transient at tt, printing its gain and residue:
 
 ```
 make
 ```
 
-CI builds the core's GDS, then runs the unit tests, the project's own
-layout rules and the sign-off of the core and of the channel:
+The tests build every GDS from its script, then run the unit tests, the
+model's testbench, the project's own layout rules and the sign-off of every
+configuration in `signoff/`:
 
 ```
-make layout
 make test
 ```
+
+`.ci/run` installs the Debian packages that the project runs or imports
+(make, python3-pytest, and python3-matplotlib with python3-numpy and
+python3-pil for the datasheet plot script and its tests), checks that the
+EDA tools and the kit are on the machine, and calls `make test`.
 
 The other targets are listed in the following table. None of them runs in
 CI.
@@ -164,8 +170,7 @@ CI.
 installed on the machine and is not part of this project. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, the one list of what
-is not met or not built yet. `.ci/run` installs what the tests need and calls
-`make test`.
+is not met or not built yet.
 
 ## 5. Departures from the specification's device list
 
