@@ -9,7 +9,9 @@ CONFIG     := signoff/trefa.toml
 CORE       := signoff/trefa_core.toml
 CROSSINGS  := crossings/trefa_crossings.toml
 SIGNOFF    := signoff
-GDS        := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
+CORE_GDS   := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
+BLOCKS     := trefa_caps trefa_pseudores trefa_bias
+GDS        := $(CORE_GDS) $(BLOCKS:%=build/gds/%.gds)
 CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
@@ -97,14 +99,19 @@ export KLAYOUT_PATH
 
 layout: $(GDS)
 
-$(GDS) &: layout/trefa_core.py
+$(CORE_GDS) &: layout/trefa_core.py
 	klayout -zz -r layout/trefa_core.py
+
+# Each block's script reads its sizes or unit counts from its netlist, so a
+# change to the netlist redraws the block.
+build/gds/%.gds: layout/%.py spice/%.spice
+	klayout -zz -r layout/$*.py
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
 plots: layout
-	for cell in trefa_ota trefa_cmfb; do \
+	for cell in trefa_ota trefa_cmfb $(BLOCKS); do \
 	  $(PYTHON_EXE) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 

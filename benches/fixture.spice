@@ -3,7 +3,14 @@
 * ----------------------------------------------------------------------------
 * The including deck drives sp, sn, hs0, hs1 and vdd.
 
+* Every leaf schematic is included, so that a sign-off of one drawn block
+* replaces that block alone by its extraction.
 .include "../spice/trefa_channel.spice"
+.include "../spice/trefa_ota.spice"
+.include "../spice/trefa_cmfb.spice"
+.include "../spice/trefa_caps.spice"
+.include "../spice/trefa_pseudores.spice"
+.include "../spice/trefa_bias.spice"
 
 * ============================================================================
 * Electrodes, Randles model
