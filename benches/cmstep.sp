@@ -1,4 +1,5 @@
 * trefa cmstep: common-mode step response, a cross-check of the loop bench
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -9,6 +10,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vsp    sp    0     0
 vsn    sn    0     0
 istp   0     outp        pulse(0 3n 200u 1u 1u 10)

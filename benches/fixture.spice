@@ -1,16 +1,9 @@
 * ----------------------------------------------------------------------------
 * fixture.spice   Electrodes, channel and loads shared by the benches
 * ----------------------------------------------------------------------------
-* The including deck drives sp, sn, hs0, hs1 and vdd.
+* The including deck drives sp, sn, hs0, hs1, st and vdd.
 
-* Every leaf schematic is included, so that a sign-off of one drawn block
-* replaces that block alone by its extraction.
 .include "../spice/trefa_channel.spice"
-.include "../spice/trefa_ota.spice"
-.include "../spice/trefa_cmfb.spice"
-.include "../spice/trefa_caps.spice"
-.include "../spice/trefa_pseudores.spice"
-.include "../spice/trefa_bias.spice"
 
 * ============================================================================
 * Electrodes, Randles model
@@ -28,10 +21,11 @@ cpn    en    inn    205n
 iref   vdd   iref   20n
 rhs0   hs0   hsel0  10k
 rhs1   hs1   hsel1  10k
+rset   st    settle  10k
 
 * ============================================================================
 * Channel and ADC load
 * ============================================================================
-xdut   inp   inn    outp  outn  hsel0  hsel1  iref  vdd  0  trefa_channel
+xdut   inp   inn    outp  outn  hsel0  hsel1  settle  iref  vdd  0  trefa_channel
 cadcp  outp  0      1p
 cadcn  outn  0      1p

@@ -1,4 +1,5 @@
 * trefa linearity: harmonics of a 10 Hz differential tone from 1 to 10 mV
+.include "leaves.spice"
 .include "fixture.spice"
 
 * A settling time of 0.8 s moved HD3 at slow_cold by under 0.1% of its value,
@@ -13,6 +14,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vdp    sp    0     dc 0  sin(0 {amplitude_mv*0.5m} 10)
 vdn    sn    0     dc 0  sin(0 {-amplitude_mv*0.5m} 10)
 

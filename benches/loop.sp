@@ -7,8 +7,10 @@ vdd    vdd   0     {vdd}
 iref   vdd   iref  20n
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 rhs0   hs0   hsel0 10k
 rhs1   hs1   hsel1 10k
+rset   st    settle 10k
 
 * ============================================================================
 * Electrodes, Randles model
@@ -31,7 +33,10 @@ xbias  iref  ibp   ibpc      vcm       irep   vdd   0      trefa_bias
 xota   gp    gn    ota_outp  ota_outn  vcmfb  ibp   vdd    0      trefa_ota
 xcmfb  outp  outn  vcm       cmfb_out  ibpc   vdd   0      trefa_cmfb
 xcaps  inp   inn   gp        gn        outp   outn  trefa_caps
-xpr    gp    gn    outp      outn      vcm    irep  hsel0  hsel1  vdd  0  trefa_pseudores
+xpr    gp    gn    outp      outn      vcm    irep  hsel0  hsel1  settle  vdd  0  trefa_pseudores
+xwp    outn  outn  0     isolbox  w=7.6u   l=3.4u
+xwn    outp  outp  0     isolbox  w=7.6u   l=3.4u
+xwr    vcm   vcm   0     isolbox  w=19.4u  l=7.6u
 cadcp  outp  0     1p
 cadcn  outn  0     1p
 

@@ -1,4 +1,5 @@
 * trefa noise: input-referred noise over 1 to 200 Hz, electrodes included
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -8,6 +9,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vin    sp    sn    dc 0  ac 1
 vref   sn    0     0
 

@@ -1,4 +1,5 @@
 * trefa psrr: supply rejection at 50 Hz to the differential output
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -7,6 +8,7 @@
 vdd    vdd   0     dc {vdd}  ac 0
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vsp    sp    0     dc 0  ac 0.5
 vsn    sn    0     dc 0  ac 0.5  180
 

@@ -1,4 +1,5 @@
 * trefa recovery: 10 Hz gain after a 50 mV differential electrode step
+.include "leaves.spice"
 .include "fixture.spice"
 
 * 10 s costs about 2 min of CPU at tt. The gain returns within a few tenths
@@ -13,6 +14,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vdp    sp    stp   dc 0  sin(0 0.5m 10)
 vdn    sn    stn   dc 0  sin(0 -0.5m 10)
 vstp   stp   0     dc 0  pulse(0 25m 0.6 1m 1m 1k 2k)

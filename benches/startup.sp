@@ -1,4 +1,5 @@
 * trefa startup: settling after a supply ramp from zero, and gain after it
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -10,6 +11,7 @@
 vdd    vdd   0     dc {vdd}  pwl(0 0 100u {vdd})
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vdc    dc    0     0
 vdp    sp    dc    dc 0  sin(0 0.5m 10 300.1m)
 vdn    sn    dc    dc 0  sin(0 -0.5m 10 300.1m)

@@ -1,4 +1,5 @@
 * trefa tone: 1 mV at 10 Hz differential over 20 mV at 50 Hz common mode
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -9,6 +10,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vcm    cm    0     dc 0  sin(0 20m 50)
 vdp    sp    cm    dc 0  sin(0 0.5m 10)
 vdn    sn    cm    dc 0  sin(0 -0.5m 10)

@@ -1,4 +1,5 @@
 * trefa tone_step: the tone with HPSEL stepped 00, 11, 00 during the run
+.include "leaves.spice"
 .include "fixture.spice"
 
 * ============================================================================
@@ -8,6 +9,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     pulse(0 {vdd} 50m 1u 1u 100m 1)
 vhs1   hs1   0     pulse(0 {vdd} 50m 1u 1u 100m 1)
+vst    st    0     0
 vcm    cm    0     dc 0  sin(0 20m 50)
 vdp    sp    cm    dc 0  sin(0 0.5m 10)
 vdn    sn    cm    dc 0  sin(0 -0.5m 10)

@@ -2,7 +2,7 @@
 * trefa_pseudores.spice   Pseudo-resistors with replica gate bias
 * ----------------------------------------------------------------------------
 
-.subckt trefa_pseudores GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 VDD VSS
+.subckt trefa_pseudores GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 SETTLE VDD VSS
 
 * ============================================================================
 * Pseudo-resistors
@@ -58,6 +58,8 @@ xmr   VSS    vgpr    vsrc   VCM   sg13_hv_pmos  w=128u   l=0.5u  ng=20   as=26.7
 * Amplifier holds vsrc at VCM through vgpr
 * The long, narrow pair sets the tail high enough for vgpr to reach the
 * 0.92 V that code 00 needs at fast_hot.
+* The pair's well on tail leaks about 0.5 pA to the substrate at 70 C, under
+* 0.2% of the tail current, so no junction estimate is placed on it.
 xmt   tail   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xma   amir   VCM     tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xmb   vgpr   vsrc    tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
@@ -98,8 +100,17 @@ xrm   tmr    rise    VSS    VSS   sg13_hv_nmos  w=4u     l=4u            as=1.36
 * Every low-current device is thick oxide, because lv NMOS leaks nanoamps at
 * fast_hot with its gate at zero.
 xmq5  fast   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=12u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-xmq6  fast   tmr     VSS    VSS   sg13_hv_nmos  w=1u     l=1u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xmq6  fast   tmr     hold   VSS   sg13_hv_nmos  w=1u     l=1u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 xmq7  vgpr   fast    VSS    VSS   sg13_hv_nmos  w=2u     l=0.5u          as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+
+* Settle on demand
+* SETTLE high opens the timer's pull-down and lifts fast, which does what
+* the power-on settle does. No device draws current while SETTLE sits at a
+* rail.
+xsi_p settleb SETTLE VDD    VDD   sg13_hv_pmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xsi_n settleb SETTLE VSS    VSS   sg13_hv_nmos  w=0.5u   l=0.5u          as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+xse_p fast   settleb VDD    VDD   sg13_hv_pmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+xse_n hold   settleb VSS    VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * Settle switches across the pseudo-resistors
 * A pseudo-resistor with its gate at VSS still gives about 1 GOhm, a 40 ms
@@ -107,23 +118,6 @@ xmq7  vgpr   fast    VSS    VSS   sg13_hv_nmos  w=2u     l=0.5u          as=0.68
 * microseconds. Off, their gates sit at VSS, below both terminals.
 xsp   GP     fast    OUTN   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-
-* ============================================================================
-* Well junctions, estimated until drawn
-* ============================================================================
-* The MOS models leave out the junction of each n-well to the substrate. The
-* kit's isolbox with isosub tied to the well leaves that junction alone. It is
-* placed on every well of a node carried by less than 1 nA, and on the wells
-* moved off such nodes, so that their drivers are seen to supply the leakage.
-* 7.6 by 3.4 um each, one pseudo-resistor pair and its enclosure
-xwp   OUTN  OUTN  VSS  isolbox  w=7.6u  l=3.4u
-xwn   OUTP  OUTP  VSS  isolbox  w=7.6u  l=3.4u
-
-* 19.4 by 7.6 um, the replica's 20 fingers in one row
-xwr   VCM   VCM   VSS  isolbox  w=19.4u  l=7.6u
-
-* 18 by 3.5 um, xma and xmb side by side
-xwt   tail  tail  VSS  isolbox  w=18u   l=3.5u
 
 * Wire loads, removed once drawn
 cw_midp   midp   VSS  2f
@@ -144,5 +138,7 @@ cw_rst    rst    VSS  2f
 cw_tmr    tmr    VSS  3f
 cw_rise   rise   VSS  2f
 cw_fast   fast   VSS  2f
+cw_hold   hold   VSS  1f
+cw_settb  settleb  VSS  2f
 
 .ends trefa_pseudores

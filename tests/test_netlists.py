@@ -108,14 +108,14 @@ def check_well_junction(name, plain, params):
         assert microns(params[key]) > 2.1, f"{name}: {key}={params[key]} is below the model's 2.1 um"
 
 
-@pytest.mark.parametrize("cell", LEAF_CELLS)
+@pytest.mark.parametrize("cell", LEAF_CELLS + ["trefa_channel"])
 def test_well_junctions_are_tied(cell):
     for entry in well_junctions(SPICE / f"{cell}.spice"):
         check_well_junction(*entry)
 
 
-def test_pseudores_has_well_junctions():
-    assert well_junctions(SPICE / "trefa_pseudores.spice"), "trefa_pseudores holds no well junction"
+def test_channel_has_well_junctions():
+    assert well_junctions(SPICE / "trefa_channel.spice"), "trefa_channel holds no well junction"
 
 
 @pytest.mark.parametrize("cell", LEAF_CELLS + ["trefa_channel"])
@@ -129,7 +129,7 @@ def test_no_multiplier_on_own_subcircuits(cell):
 # Top level
 # ============================================================================
 def test_channel_wires_each_leaf_once():
-    used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice")]
+    used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice") if plain[-1] != "isolbox"]
     assert sorted(used) == sorted(LEAF_CELLS)
     assert element_kinds(SPICE / "trefa_channel.spice") == {"x"}
 

@@ -9,6 +9,7 @@
 vdd    vdd   0     {vdd}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
+vst    st    0     0
 vsp    sp    0     dc 0  ac 0.5
 vsn    sn    0     dc 0  ac -0.5
 

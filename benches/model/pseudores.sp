@@ -13,13 +13,15 @@ vhs0   hs0    0       {@HS0@*vdd}
 vhs1   hs1    0       {@HS1@*vdd}
 rhs0   hs0    hsel0   10k
 rhs1   hs1    hsel1   10k
+vst    st     0       0
+rset   st     settle  10k
 
 * ============================================================================
 * Pseudo-resistors, both ends held at the output levels
 * ============================================================================
 * vpp and vpn sense the current into GP and GN. hprobe turns their difference
 * into a voltage, because .noise reports voltages only.
-xpr    gp     gn      outp   outn  vcm  irep  hsel0  hsel1  vdd_pr  0  trefa_pseudores
+xpr    gp     gn      outp   outn  vcm  irep  hsel0  hsel1  settle  vdd_pr  0  trefa_pseudores
 vgp    gpx    0       dc @V_OUTN@  ac 0
 vpp    gpx    gp      0
 vgn    gnx    0       dc @V_OUTP@  ac 0

@@ -53,7 +53,7 @@ cfp    OUTN   GP    400f
 cfn    OUTP   GN    400f
 .ends trefa_caps
 
-.subckt trefa_pseudores GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 VDD VSS
+.subckt trefa_pseudores GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 SETTLE VDD VSS
 rprp   GP     OUTN  2T
 rprn   GN     OUTP  2T
 cprp   GP     OUTN  2f
@@ -62,6 +62,7 @@ cpgp   GP     VSS   3f
 cpgn   GN     VSS   3f
 rhs0   HPSEL0 VSS   1G
 rhs1   HPSEL1 VSS   1G
+rset   SETTLE VSS   1G
 rirep  IREP   VSS   1G
 * Supply, 5 nA at 1.2 V
 rsup   VDD    VSS   240Meg
@@ -76,3 +77,8 @@ rirep  IREP   VSS   1G
 * Supply, 50 nA at 1.2 V
 rsup   VDD    VSS   24Meg
 .ends trefa_bias
+
+* Well junction of the channel's top level, an open
+.subckt isolbox ISOSUB NWELL BN w=1u l=1u
+rleak  NWELL  BN    1e18
+.ends isolbox
