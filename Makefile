@@ -45,7 +45,7 @@ noise-shares: layout
 # Every row's bench on the schematic of the whole channel, beside the sign-off
 # on the extracted core
 schematic: layout
-	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup \
+	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup pr_currents settle_pulse \
 	    --schematic -j 4 --out build/schematic
 
 # Each block's shortest benches at the crossings of the specification's ranges

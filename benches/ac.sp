@@ -16,8 +16,6 @@ vsn    sn    0     dc 0  ac -0.5
 set num_threads=1
 save outp outn vdd xdut.gp xdut.gn xdut.vcm xdut.xota.tail
 save xdut.xpr.vsrc
-save @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]
-save @n.xdut.xpr.xrp1.nsg13_hv_pmos[idb] @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb]
 
 * ============================================================================
 * Operating point, HPSEL 00
@@ -29,17 +27,6 @@ let vcm_v    = v(xdut.vcm)
 let vocm_v   = (v(outp) + v(outn))/2
 echo "vpr_p_mv = $&vpr_p_mv"
 echo "vpr_n_mv = $&vpr_n_mv"
-let ipr_p_fa = @n.xdut.xpr.xrp1.nsg13_hv_pmos[ids]*1e15
-let ipr_n_fa = @n.xdut.xpr.xrn1.nsg13_hv_pmos[ids]*1e15
-echo "ipr_p_fa = $&ipr_p_fa"
-echo "ipr_n_fa = $&ipr_n_fa"
-
-* DC current into GP and GN, channel and drain junction of the inner device
-let igp_fa = (@n.xdut.xpr.xrp1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrp1.nsg13_hv_pmos[idb])*1e15
-let ign_fa = (@n.xdut.xpr.xrn1.nsg13_hv_pmos[ids] + @n.xdut.xpr.xrn1.nsg13_hv_pmos[idb])*1e15
-echo "igp_fa = $&igp_fa"
-echo "ign_fa = $&ign_fa"
-
 * Replica drain on VSS
 let replica_vsd_mv = v(xdut.xpr.vsrc)*1000
 echo "replica_vsd_mv = $&replica_vsd_mv"
