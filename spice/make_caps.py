@@ -7,6 +7,8 @@
 import sys
 from pathlib import Path
 
+# layout/trefa_caps.py reads the unit counts and the unit size from the
+# netlist written here, so a change to them redraws the block.
 UNIT = "cap_cmim  w=11.5u  l=11.5u"
 INPUT_UNITS = 200
 FEEDBACK_UNITS = 2
