@@ -139,10 +139,13 @@ def where(box, dbu):
 # ============================================================================
 # LU.b
 # ============================================================================
-def check_latchup(cell_name, shapes, dbu):
+def check_latchup(cell_name, shapes, dbu, has_metal):
     """Print the LU.b line and the far N+ pieces; return True when it fails."""
     label = f"LU.b    {cell_name}"
     activ = shapes("Activ.drawing")
+    if activ.is_empty() and has_metal:
+        print(f"{label}  nothing to judge: no Activ in the cell, wiring and MIM only")
+        return False
     if activ.is_empty():
         print(f"{label}  not measurable: no Activ shapes in the cell")
         return True
@@ -232,10 +235,11 @@ def check_cell(layout, cell, layers):
             return db.Region()
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
-    failed = check_latchup(cell.name, shapes, dbu)
-
     metals = {name: shapes(f"{name}.drawing") for name in METALS}
-    if all(region.is_empty() for region in metals.values()):
+    has_metal = not all(region.is_empty() for region in metals.values())
+    failed = check_latchup(cell.name, shapes, dbu, has_metal)
+
+    if not has_metal:
         for rule, *_ in WIDE_RULES:
             print(f"{rule:<7} {cell.name}  not measurable: no shapes on Metal1 to TopMetal2")
         return True

@@ -122,6 +122,13 @@ def test_cell_without_rule_layers_fails(cases):
     assert "violations" not in output
 
 
+def test_cell_without_activ_has_no_latchup_to_judge(cases):
+    code, output = run_rules(cases / "metal_only.gds")
+    assert code == 0
+    assert "LU.b    metal_only  nothing to judge: no Activ" in output
+    assert "TM2.bR  metal_only  violations = 0" in output
+
+
 def test_wrong_kit_fails(cases):
     env = dict(os.environ, PDK_ROOT=str(cases / "nokit"))
     code, output = run_rules(cases / "lu_clean.gds", env=env)

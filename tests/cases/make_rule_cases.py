@@ -176,6 +176,10 @@ def no_rule_layers():
     return [(OTHER, (0, 0, 10, 10))]
 
 
+def metal_only():
+    return [(TOPMETAL2, (0, 0, 6, 60))]
+
+
 CASES = {
     "lu_clean":         lu_clean,
     "lu_far":           lu_far,
@@ -189,6 +193,7 @@ CASES = {
     "tm2_clean":        tm2_clean,
     "tm2_close":        tm2_close,
     "no_rule_layers":   no_rule_layers,
+    "metal_only":       metal_only,
 }
 
 
