@@ -123,9 +123,12 @@ test: unit model-test rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The core goes first: the channel's rows are simulated on its extraction.
+# Every configuration in signoff/ is signed off, the channel's last, because
+# its rows are simulated on every drawn block.
+BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
+
 signoff: pending layout
-	$(SIGNOFF) run $(CORE)
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
