@@ -16,6 +16,7 @@ module trefa_channel #(
   output real outn,
   input  wire hpsel0,
   input  wire hpsel1,
+  input  wire settle,
   output real idd
 );
 
@@ -324,6 +325,8 @@ module trefa_channel #(
 
     if ((hpsel0 !== 1'b0 && hpsel0 !== 1'b1) || (hpsel1 !== 1'b0 && hpsel1 !== 1'b1))
       $fatal(1, "trefa_channel: HPSEL is unknown at %0t", $time);
+    if (settle !== 1'b0 && settle !== 1'b1)
+      $fatal(1, "trefa_channel: SETTLE is unknown at %0t", $time);
     code = {hpsel1, hpsel0};
     if (code != last_code) begin
       set_lower(code);
@@ -344,9 +347,16 @@ module trefa_channel #(
     end
 
     // Lower corner, signal and pseudo-resistor current
-    highpass      = lower_k * lower_b0 * (u - u_prev) - lower_a1 * highpass;
+    // SETTLE holds both at rest, as the settle switches hold GP and GN at
+    // the outputs, so the input present when it falls is the new zero.
+    if (settle) begin
+      highpass   = 0.0;
+      pr_lowpass = 0.0;
+    end else begin
+      highpass   = lower_k * lower_b0 * (u - u_prev) - lower_a1 * highpass;
+      pr_lowpass = lower_b0 * (pr_drive + pr_drive_prev) - lower_a1 * pr_lowpass;
+    end
     u_prev        = u;
-    pr_lowpass    = lower_b0 * (pr_drive + pr_drive_prev) - lower_a1 * pr_lowpass;
     pr_drive_prev = pr_drive;
 
     // Mid-band gain and upper corner

@@ -32,6 +32,10 @@ module trefa_channel_tb;
   localparam real NOISE_UVRMS    = 1.7422;
   // White OTA noise over the upper corner is 97% of the output noise.
   localparam real OUTPUT_RMS_V   = 0.459e-3;
+  // A 10 mV input step read 50 ms later, G exp(-2 pi f_lower t) of it
+  localparam real STEP_V         = 10.0e-3;
+  localparam real STEP_HOLD_S    = 50.0e-3;
+  localparam real STEP_LEFT_V    = 0.6652;
 
   // Tolerances
   localparam real GAIN_TOL_DB    = 0.03;
@@ -42,7 +46,7 @@ module trefa_channel_tb;
 
   real inp, inn;
   real outp, outn, idd;
-  reg  hpsel0, hpsel1;
+  reg  hpsel0, hpsel1, settle;
 
   integer checks, failures;
 
@@ -53,6 +57,7 @@ module trefa_channel_tb;
     .outn   (outn),
     .hpsel0 (hpsel0),
     .hpsel1 (hpsel1),
+    .settle (settle),
     .idd    (idd)
   );
 
@@ -142,11 +147,59 @@ module trefa_channel_tb;
     spread = $sqrt(sum_square / window_steps - offset ** 2);
   endtask
 
+  // Output left of a differential input step after STEP_HOLD_S, and the
+  // output 10 ms after a 1 ms SETTLE pulse that follows it, both less the
+  // offset. A first pulse clears what the earlier tones left.
+  task automatic pulse_settle();
+    settle = 1'b1;
+    repeat ($rtoi(1.0e-3 * 1.0e6 / STEP_US)) #(STEP_US);
+    settle = 1'b0;
+  endtask
+
+  task automatic step_then_settle(output real left, output real residue);
+    inp = 0.0;
+    inn = 0.0;
+    pulse_settle();
+    repeat ($rtoi(0.1 * 1.0e6 / STEP_US)) #(STEP_US);
+    inp = STEP_V / 2.0;
+    inn = -STEP_V / 2.0;
+    repeat ($rtoi(STEP_HOLD_S * 1.0e6 / STEP_US)) #(STEP_US);
+    left = outp - outn - OFFSET_V;
+    pulse_settle();
+    repeat ($rtoi(10.0e-3 * 1.0e6 / STEP_US)) #(STEP_US);
+    residue = outp - outn - OFFSET_V;
+    inp = 0.0;
+    inn = 0.0;
+  endtask
+
+  // Largest swing of the differential output about its mean under a tone
+  task automatic held_tone(input real frequency, input integer periods, output real swing);
+    integer total_steps;
+    real    vout, low, high;
+    total_steps = $rtoi(periods / frequency * 1.0e6 / STEP_US + 0.5);
+    low  = 1.0e9;
+    high = -1.0e9;
+    for (int n = 0; n < total_steps; n++) begin
+      inp = TONE_PEAK_V / 2.0 * $sin(2.0 * PI * frequency * n * STEP_US * 1.0e-6);
+      inn = -inp;
+      #(STEP_US);
+      if (n > 10) begin
+        vout = outp - outn;
+        if (vout < low)  low  = vout;
+        if (vout > high) high = vout;
+      end
+    end
+    inp   = 0.0;
+    inn   = 0.0;
+    swing = high - low;
+  endtask
+
   // ==========================================================================
   // Run
   // ==========================================================================
   initial begin
     real gain_db, phase_deg, cm, offset, spread, worst_db, deviation_db, f;
+    real step_left, settle_residue, held_swing;
 
     checks   = 0;
     failures = 0;
@@ -154,6 +207,7 @@ module trefa_channel_tb;
     inn      = 0.0;
     hpsel0   = 1'b0;
     hpsel1   = 1'b0;
+    settle   = 1'b0;
 
     // Inputs change half a step off the model's own step to avoid a race.
     #(STEP_US / 2.0);
@@ -202,6 +256,19 @@ module trefa_channel_tb;
     hpsel1 = 1'b1;
     tone(F_LOWER_11_HZ, 20, 20, gain_db, phase_deg);
     check("gain_f_lower_11_db", gain_db, GAIN_11_DB, CORNER_TOL_DB);
+
+    // SETTLE clears an input step and holds a tone off the output
+    // Noise is turned off here, so the cleared output is read exactly.
+    dut.noise_on = 0;
+    hpsel0 = 1'b0;
+    hpsel1 = 1'b0;
+    step_then_settle(step_left, settle_residue);
+    check("step_left_v",       step_left,      STEP_LEFT_V, 0.01 * STEP_LEFT_V);
+    check("settle_residue_v",  settle_residue, 0.0,         1.0e-5);
+    settle = 1'b1;
+    held_tone(20.0, 2, held_swing);
+    settle = 1'b0;
+    check("held_tone_swing_v", held_swing,     0.0,         1.0e-6);
 
     if (failures == 0) begin
       $display("trefa_channel_tb: PASS, %0d checks", checks);

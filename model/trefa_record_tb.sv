@@ -20,7 +20,7 @@ module trefa_record_tb;
 
   real inp, inn;
   real outp, outn, idd;
-  reg  hpsel0, hpsel1;
+  reg  hpsel0, hpsel1, settle;
 
   real b0 [0:STAGES-1];
   real b1 [0:STAGES-1];
@@ -38,6 +38,7 @@ module trefa_record_tb;
     .outn   (outn),
     .hpsel0 (hpsel0),
     .hpsel1 (hpsel1),
+    .settle (settle),
     .idd    (idd)
   );
 
@@ -83,6 +84,7 @@ module trefa_record_tb;
     inn    = 0.0;
     hpsel0 = 1'b0;
     hpsel1 = 1'b0;
+    settle = 1'b0;
     #(STEP_US / 2.0);
     if (!dut.noise_on) $fatal(1, "trefa_record_tb: the record needs the model's noise on");
 

@@ -21,7 +21,7 @@ module trefa_tone_tb;
 
   real inp, inn;
   real outp, outn, idd;
-  reg  hpsel0, hpsel1;
+  reg  hpsel0, hpsel1, settle;
 
   trefa_channel #(.STEP_US(STEP_US)) dut (
     .inp    (inp),
@@ -30,6 +30,7 @@ module trefa_tone_tb;
     .outn   (outn),
     .hpsel0 (hpsel0),
     .hpsel1 (hpsel1),
+    .settle (settle),
     .idd    (idd)
   );
 
@@ -43,6 +44,7 @@ module trefa_tone_tb;
     inn    = 0.0;
     hpsel0 = 1'b0;
     hpsel1 = 1'b0;
+    settle = 1'b0;
 
     settle_steps = $rtoi(SETTLE_S * 1.0e6 / STEP_US + 0.5);
     window_steps = $rtoi(PERIODS / TONE_HZ * 1.0e6 / STEP_US + 0.5);
