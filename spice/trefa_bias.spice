@@ -43,6 +43,10 @@ xmc_t   IBPC   IBPC  mc_m  VDD  sg13_lv_pmos  w=2u  l=1u   as=0.7p  ad=0.7p  ps=
 * xva is 24 um long so that the OTA tail keeps 6 UT in the worst of 30
 * mismatch samples at slow_cold (ac bench, extracted core with the schematic
 * bias: tail VSD 164 mV nominal, 157 mV worst).
+* The layout draws every sink and master as 1 um units. With no narrow-width
+* skew left in the 4:2:1 ratios, xva carries 11.2 nA instead of 8.8 nA and
+* the OTA tail 185 nA instead of 202 nA at tt, so the drawn block puts VCM
+* 31 mV lower at tt and 37 mV lower at slow_cold than this schematic.
 xsa_b   sa_m   IREF  VSS   VSS  sg13_lv_nmos  w=2u    l=20u  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xsa_t   vx     IREF  sa_m  VSS  sg13_lv_nmos  w=2u    l=2u   as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xva     vx     vx    VDD   VDD  sg13_lv_pmos  w=0.5u  l=24u  as=0.17p  ad=0.17p  ps=1.7u  pd=1.7u
@@ -63,13 +67,5 @@ xsh_t   VCM    IREF  sh_m  VSS  sg13_lv_nmos  w=2u    l=2u   as=0.7p   ad=0.7p  
 * ============================================================================
 xsr_b   sr_m   IREF  VSS   VSS  sg13_lv_nmos  w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.7u  pd=2.7u
 xsr_t   IREP   IREF  sr_m  VSS  sg13_lv_nmos  w=1u    l=2u   as=0.34p  ad=0.34p  ps=2.7u  pd=2.7u
-
-* Wire loads, removed once drawn
-cw_iref  IREF  VSS  10f
-cw_ibp   IBP   VSS  20f
-cw_ibpc  IBPC  VSS  10f
-cw_vcm   VCM   VSS  20f
-cw_vx    vx    VSS  5f
-cw_vy    vy    VSS  5f
 
 .ends trefa_bias
