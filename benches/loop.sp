@@ -37,6 +37,15 @@ xpr    gp    gn    outp      outn      vcm    irep  hsel0  hsel1  settle  vdd  0
 xwp    outn  outn  0     isolbox  w=7.6u   l=3.4u
 xwn    outp  outp  0     isolbox  w=7.6u   l=3.4u
 xwr    vcm   vcm   0     isolbox  w=19.4u  l=7.6u
+cw_gp     gp     0  13f
+cw_gn     gn     0  13f
+cw_outp   outp   0  20f
+cw_outn   outn   0  20f
+cw_vcm    vcm    0  25f
+cw_vcmfb  vcmfb  0  6f
+cw_ibp    ibp    0  8f
+cw_ibpc   ibpc   0  20f
+cw_irep   irep   0  20f
 cadcp  outp  0     1p
 cadcn  outn  0     1p
 

@@ -24,4 +24,20 @@ xwn    OUTP  OUTP  VSS   isolbox  w=7.6u   l=3.4u
 * 19.4 by 7.6 um, the replica's 20 fingers in one row
 xwr    VCM   VCM   VSS   isolbox  w=19.4u  l=7.6u
 
+* ============================================================================
+* Wires between the blocks
+* ============================================================================
+* Estimated at 0.1 fF per um from the floorplan in the README, until the
+* channel is assembled. GP and GN carry the least, because the OTA and the
+* pseudo-resistors sit at the capacitor array's GP and GN edge.
+cw_gp     GP     VSS  13f
+cw_gn     GN     VSS  13f
+cw_outp   OUTP   VSS  20f
+cw_outn   OUTN   VSS  20f
+cw_vcm    VCM    VSS  25f
+cw_vcmfb  VCMFB  VSS  6f
+cw_ibp    IBP    VSS  8f
+cw_ibpc   IBPC   VSS  20f
+cw_irep   IREP   VSS  20f
+
 .ends trefa_channel

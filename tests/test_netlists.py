@@ -131,7 +131,7 @@ def test_no_multiplier_on_own_subcircuits(cell):
 def test_channel_wires_each_leaf_once():
     used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice") if plain[-1] != "isolbox"]
     assert sorted(used) == sorted(LEAF_CELLS)
-    assert element_kinds(SPICE / "trefa_channel.spice") == {"x"}
+    assert element_kinds(SPICE / "trefa_channel.spice") == {"x", "c"}
 
 
 # ============================================================================
