@@ -58,8 +58,9 @@ xmr   VSS    vgpr    vsrc   VCM   sg13_hv_pmos  w=128u   l=0.5u  ng=20   as=26.7
 * Amplifier holds vsrc at VCM through vgpr
 * The long, narrow pair sets the tail high enough for vgpr to reach the
 * 0.92 V that code 00 needs at fast_hot.
-* The pair's well on tail leaks about 0.5 pA to the substrate at 70 C, under
-* 0.2% of the tail current, so no junction estimate is placed on it.
+* The pair's well on tail, 39.0 by 2.24 um as drawn, leaks about 1 pA to the
+* substrate at 70 C, 0.3% of the tail current, so no junction estimate is
+* placed on it.
 xmt   tail   IREP    VDD    VDD   sg13_hv_pmos  w=0.5u   l=4u            as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xma   amir   VCM     tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 xmb   vgpr   vsrc    tail   tail  sg13_hv_pmos  w=0.5u   l=16u           as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
@@ -118,27 +119,5 @@ xse_n hold   settleb VSS    VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34
 * microseconds. Off, their gates sit at VSS, below both terminals.
 xsp   GP     fast    OUTN   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 xsn   GN     fast    OUTP   VSS   sg13_hv_nmos  w=1u     l=0.5u          as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-
-* Wire loads, removed once drawn
-cw_midp   midp   VSS  2f
-cw_midn   midn   VSS  2f
-cw_vgpr   vgpr   VSS  10f
-cw_irep   IREP   VSS  5f
-cw_nbias  nbias  VSS  5f
-cw_pcode  pcode  VSS  5f
-cw_leg1   leg1   VSS  1f
-cw_leg2   leg2   VSS  1f
-cw_leg3   leg3   VSS  1f
-cw_leg3b  leg3b  VSS  1f
-cw_vsrc   vsrc   VSS  3f
-cw_tail   tail   VSS  2f
-cw_amir   amir   VSS  2f
-cw_det    det    VSS  2f
-cw_rst    rst    VSS  2f
-cw_tmr    tmr    VSS  3f
-cw_rise   rise   VSS  2f
-cw_fast   fast   VSS  2f
-cw_hold   hold   VSS  1f
-cw_settb  settleb  VSS  2f
 
 .ends trefa_pseudores
