@@ -34,9 +34,9 @@ xota   gp    gn    ota_outp  ota_outn  vcmfb  ibp   vdd    0      trefa_ota
 xcmfb  outp  outn  vcm       cmfb_out  ibpc   vdd   0      trefa_cmfb
 xcaps  inp   inn   gp        gn        outp   outn  trefa_caps
 xpr    gp    gn    outp      outn      vcm    irep  hsel0  hsel1  settle  vdd  0  trefa_pseudores
-xwp    outn  outn  0     isolbox  w=7.6u   l=3.4u
-xwn    outp  outp  0     isolbox  w=7.6u   l=3.4u
-xwr    vcm   vcm   0     isolbox  w=19.4u  l=7.6u
+xwp    outn  outn  0     isolbox  w=4.9u   l=7.64u
+xwn    outp  outp  0     isolbox  w=4.9u   l=7.64u
+xwr    vcm   vcm   0     isolbox  w=20.94u l=7.64u
 cw_gp     gp     0  13f
 cw_gn     gn     0  13f
 cw_outp   outp   0  20f

@@ -17,12 +17,12 @@ xpr    GP    GN    OUTP  OUTN  VCM   IREP  HPSEL0  HPSEL1  SETTLE  VDD  VSS  tre
 * each n-well to the substrate. The kit's isolbox with isosub tied to the
 * well leaves that junction alone, so it stands here for the pseudo-resistor
 * wells, which sit on the outputs and VCM to supply their own leakage.
-* 7.6 by 3.4 um, one pseudo-resistor pair and its enclosure
-xwp    OUTN  OUTN  VSS   isolbox  w=7.6u   l=3.4u
-xwn    OUTP  OUTP  VSS   isolbox  w=7.6u   l=3.4u
+* 4.9 by 7.64 um, the drawn well of one pseudo-resistor pair
+xwp    OUTN  OUTN  VSS   isolbox  w=4.9u   l=7.64u
+xwn    OUTP  OUTP  VSS   isolbox  w=4.9u   l=7.64u
 
-* 19.4 by 7.6 um, the replica's 20 fingers in one row
-xwr    VCM   VCM   VSS   isolbox  w=19.4u  l=7.6u
+* 20.94 by 7.64 um, the drawn well of the replica's 20 fingers
+xwr    VCM   VCM   VSS   isolbox  w=20.94u l=7.64u
 
 * ============================================================================
 * Wires between the blocks
