@@ -186,3 +186,16 @@ model: layout
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
 	done
+
+# ============================================================================
+# SETTLE at the edges of its use
+# ============================================================================
+.PHONY: settle-edges
+
+# SETTLE held through the supply ramp, held for 1 s under the tone, and
+# pulsed at HPSEL 11, on every drawn block at the three corners
+settle-edges: layout
+	$(SIGNOFF) sim $(CONFIG) settle_ramp settle_hold --corner tt,slow_cold,fast_hot \
+	    --samples 0 -j 3 --out build/settle_edges
+	$(SIGNOFF) sim $(CONFIG) settle_pulse --corner tt,slow_cold,fast_hot --at hpsel=1 \
+	    --samples 0 -j 3 --out build/settle_edges_11

@@ -293,3 +293,100 @@ each held node, and the bench's test on linear stand-in cells fixes the sign.
 A .noise sweep of ten points a decade from 1 Hz ends at 199.5 Hz, so the
 fit's check that the spectrum spans 1 to 200 Hz failed. The check allows one
 grid step at each end of the band.
+
+34. Bench fixture with the leaf schematics broke the model's stand-in test
+==========================================================================
+
+The leaf schematics were first included from the electrode fixture, which
+the model bench's channel deck also includes. Its test on linear stand-in
+cells then met kit devices with no models and stopped. The leaf includes
+moved to a file of their own, included by each channel deck beside the
+fixture.
+
+35. Device probes vanish on an extracted pseudo-resistor block
+==============================================================
+
+The ac bench printed the pseudo-resistor currents from device probes of
+the schematic. Once the block is extracted its devices are renumbered, the
+probes do not exist and the run is void. The currents moved to the bench
+pr_currents, which runs on the schematic only.
+
+36. Tone held on the output by the settle switches
+==================================================
+
+The first settle pulse fell at an arbitrary phase of the 10 Hz tone. The
+input held at that instant stayed on the output as a -33 mV differential
+offset, which read as charge injection. The tone is now phased to cross
+zero as SETTLE falls.
+
+37. Latch-up rule on a cell of wiring and MIM only
+==================================================
+
+The project's rule script failed trefa_caps as not measurable, because the
+cell holds no Activ. A cell with metal and no Activ has no N+ area to
+judge, so it now passes LU.b with that reason, and a cell with neither
+still fails.
+
+38. MIM unit in mid-column splits the top-plate chain
+=====================================================
+
+Each Cf unit in the centre row of the capacitor array cut its column's
+TopMetal1 chain, and no TopMetal1 wire fits between units. A TopMetal2
+bypass beside each Cf spine rejoins the two halves.
+
+39. Layout scripts that fail silently
+=====================================
+
+Under ``klayout -zz -r``, ``sys.exit("message")`` returns 0 and prints
+nothing, so a script that found a bad netlist looked successful. The
+scripts print to standard error and exit with 1. Without KLAYOUT_PATH the
+kit's PCells are not found, and the scripts now say so.
+
+40. pSD notch beside the lv PMOS PCell
+======================================
+
+The lv PMOS PCell draws its own pSD 0.3 um beside the device, while the
+row's pSD started 0.2 um out, which left a 0.1 um notch (pSD.b, 2 errors).
+The row's pSD now starts 0.45 um out.
+
+41. Drawn bias units moved VCM
+==============================
+
+The bias layout draws every sink and master as 1 um units in common
+centroid. The kit's narrow-width effect had skewed the schematic's 4, 2 and
+1 um fingers by up to 25%, so the drawn block carried different currents
+and put VCM 31 mV lower at tt and 37 mV lower at slow_cold. The lower-corner
+ratio of codes 11 and 10 fell to 1.92 at slow_cold. The schematic now gives
+each device its drawn finger count, and xva was widened from 0.5 to 1.25 um
+to put VCM back (ratio 2.95, tail VSD 152 mV in the worst of 30 samples at
+slow_cold).
+
+42. LU.a and NW.e1 in the pseudo-resistor wells
+===============================================
+
+With one tie at the end of each long well, the kit's deck found P+ Activ
+more than 20 um from a well tie in the 37 um tail well and the 75 um VDD
+well. Ties are placed within a well wherever a run would pass 24 um. The
+tail well was sized to its 0.5 um devices and enclosed its 1 um tie by
+0.12 um against the 0.62 um that thick oxide needs, and it was grown.
+
+43. nBuLay of facing well ties
+==============================
+
+The kit's well-tie cell draws nBuLay. The two pseudo-resistor pairs' ties
+faced each other across the block centre 2.76 um apart on different nets,
+against 3.2 um (NBL.c). The centre gap was widened.
+
+44. Timestep too small as SETTLE rises
+======================================
+
+The settle_pulse transient stopped at 'timestep too small' a few
+microseconds after SETTLE began to rise, in most runs tried, with the
+trouble named on a well junction, an electrode node or a diode, whichever
+held the last error. A DC sweep of SETTLE converged at every point, and the
+run passed when the pull-up that lifts the settle node was left out, so the
+fast edge on the settle switches and the replica gate is what the
+second-order integration could not follow. More iterations, a looser
+tolerance, trapezoidal integration, KLU and a larger gmin up to 1e-15 each
+failed. First-order integration (maxord=1) passed at every corner and is
+used in that bench.
