@@ -228,18 +228,18 @@ for x in (LX - 2.0, x_loads + 0.2):
     wire("Metal1", x + 0.5, YBL - 0.8, x + 0.5, y_ring + 0.5, 0.5)
 rect("ThickGateOx", LX - 2.6, YBL - 1.9, x_loads + 1.8, y_ring + 1.6)
 
-# Band-limiting MIMs, OUTN in the left two columns and OUTP in the right two.
-# Top plates are joined across the gaps, and the bottom plates form one VSS
-# sheet.
+# Band-limiting MIMs, OUTN in the left two columns and OUTP in the right two,
+# three a side with the upper outer site of each side left empty. Top plates
+# are joined across the gaps, and the bottom plates form one VSS sheet.
 MX, MY = 2.5, 52.0
-for i in range(4):
-    for j in range(2):
-        x, y = MX + 40 * i, MY + 40 * j
-        pcell("cmim", x, y, w="38u", l="38u")
-        if i % 2 == 0:
-            rect("TopMetal1", x + 37.5, y + 17, x + 40.5, y + 21)
-        if j == 0:
-            rect("TopMetal1", x + 17, y + 37.5, x + 21, y + 40.5)
+SITES = [(i, j) for i in range(4) for j in range(2) if (i % 2, j) != (1, 1)]
+for i, j in SITES:
+    x, y = MX + 40 * i, MY + 40 * j
+    pcell("cmim", x, y, w="38u", l="38u")
+    if i % 2 == 0 and (i + 1, j) in SITES:
+        rect("TopMetal1", x + 37.5, y + 17, x + 40.5, y + 21)
+    if j == 0 and (i, j + 1) in SITES:
+        rect("TopMetal1", x + 17, y + 37.5, x + 21, y + 40.5)
 rect("Metal5", MX - 0.6, MY - 0.6, MX + 158.6, MY + 78.6)
 for i, net in ((0, "OUTN"), (2, "OUTP")):
     x = MX + 40 * i + 19

@@ -20,7 +20,7 @@ xref_t  IREF   IREF  ref_m  VSS  sg13_lv_nmos  w=4u  l=2u   ng=4  as=1.4p  ad=1.
 * ============================================================================
 xsp_b   sp_m   IREF  VSS   VSS  sg13_lv_nmos  w=4u  l=20u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
 xsp_t   IBP    IREF  sp_m  VSS  sg13_lv_nmos  w=4u  l=2u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xmp_b   mp_m   IBP   VDD   VDD  sg13_lv_pmos  w=2u  l=10u  ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
+xmp_b   mp_m   IBP   VDD   VDD  sg13_lv_pmos  w=2u  l=8u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 xmp_t   IBP    IBP   mp_m  VDD  sg13_lv_pmos  w=2u  l=1u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 
 * ============================================================================
@@ -29,7 +29,7 @@ xmp_t   IBP    IBP   mp_m  VDD  sg13_lv_pmos  w=2u  l=1u   ng=2  as=0.7p  ad=0.7
 * A master of its own keeps the CMFB tails' kickback off the OTA tail gate.
 xsc_b   sc_m   IREF  VSS   VSS  sg13_lv_nmos  w=4u  l=20u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
 xsc_t   IBPC   IREF  sc_m  VSS  sg13_lv_nmos  w=4u  l=2u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xmc_b   mc_m   IBPC  VDD   VDD  sg13_lv_pmos  w=2u  l=10u  ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
+xmc_b   mc_m   IBPC  VDD   VDD  sg13_lv_pmos  w=2u  l=8u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 xmc_t   IBPC   IBPC  mc_m  VDD  sg13_lv_pmos  w=2u  l=1u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u
 
 * ============================================================================
@@ -53,7 +53,7 @@ xva     vx     vx    VDD   VDD  sg13_lv_pmos  w=1.25u l=24u  as=0.43p  ad=0.43p 
 
 * xvb is kept at 20 um, because in the kit's lv PMOS models a single finger
 * wider than about 20 um needs more VSG at the same current, not less.
-xvc_b   vc_m   IBP   VDD   VDD  sg13_lv_pmos  w=2u    l=10u  ng=2  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
+xvc_b   vc_m   IBP   VDD   VDD  sg13_lv_pmos  w=2u    l=8u   ng=2  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xvc_t   vy     IBP   vc_m  VDD  sg13_lv_pmos  w=2u    l=1u   ng=2  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xvb     VSS    vx    vy    vy   sg13_lv_pmos  w=20u   l=2u   as=6.8p   ad=6.8p   ps=41u   pd=41u
 

@@ -46,15 +46,15 @@ xdio_t  VCMFB  VCMFB  dio_m  VSS  sg13_hv_nmos  w=3.2u  l=4u   as=1.1p   ad=1.1p
 * ============================================================================
 * Band-limiting capacitors
 * ============================================================================
-* Four 2.2 pF units a side, with the 1 pF ADC load and the 1 pF CMFB
-* feedforward capacitor, set the upper corner.
+* Three 2.2 pF units a side, with the 1 pF ADC load and the 1 pF CMFB
+* feedforward capacitor, set the upper corner. A fourth unit a side put the
+* upper corner at 201 Hz at the ff, 1.08 V, 70 C crossing, once the drawn
+* bias had lowered the tail current to keep the tail's headroom.
 xclp1  OUTP  VSS  cap_cmim  w=38u  l=38u
 xclp2  OUTP  VSS  cap_cmim  w=38u  l=38u
 xclp3  OUTP  VSS  cap_cmim  w=38u  l=38u
-xclp4  OUTP  VSS  cap_cmim  w=38u  l=38u
 xcln1  OUTN  VSS  cap_cmim  w=38u  l=38u
 xcln2  OUTN  VSS  cap_cmim  w=38u  l=38u
 xcln3  OUTN  VSS  cap_cmim  w=38u  l=38u
-xcln4  OUTN  VSS  cap_cmim  w=38u  l=38u
 
 .ends trefa_ota

@@ -26,6 +26,12 @@ cadcn  outn  0     1p
 
 .control
 set num_threads=1
+
+* With every terminal held, the femtoamp tolerance left ngspice's operating
+* point unsolved at slow_cold for some held levels, and its transient
+* fallback gave a wrong bias. The picoamp tolerance solves it, and only the
+* small-signal admittances are taken from this deck.
+option abstol=1e-12
 op
 let i_gp_dc   = i(vgp)
 let i_gn_dc   = i(vgn)

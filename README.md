@@ -32,7 +32,7 @@ The channel is five hand-written ngspice subcircuits in `spice/`, wired by
         Cin                 Cf || Rpr
 
  trefa_bias:      IREF -> IBP (OTA tail), IBPC (CMFB tails), VCM, IREP
- trefa_pseudores: IREP, HPSEL1:HPSEL0 -> pseudo-resistor gate bias, fast settle
+ trefa_pseudores: IREP, HPSEL1:HPSEL0, SETTLE -> pseudo-resistor gate bias, fast settle
 ```
 
 The blocks and their ports are listed in the following table.
@@ -42,11 +42,21 @@ The blocks and their ports are listed in the following table.
 | trefa_ota | GP GN OUTP OUTN VCMFB IBP VDD VSS | hv PMOS composite input pair, hv NMOS composite loads and their VCMFB diode, self-cascode tail, band-limiting MIM capacitors |
 | trefa_cmfb | OUTP OUTN VCM VCMFB IBPC VDD VSS | Differential-difference pair sensing the output common mode against VCM, with 1 pF feedforward capacitors |
 | trefa_caps | INP INN GP GN OUTP OUTN | Cin (200 units) and Cf (2 units) of one 200 fF MIM unit, typed out by `make_caps.py` |
-| trefa_pseudores | GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 VDD VSS | Two hv PMOS in series per side, replica gate-bias loop, HPSEL scaling, power-on fast settle |
+| trefa_pseudores | GP GN OUTP OUTN VCM IREP HPSEL0 HPSEL1 SETTLE VDD VSS | Two hv PMOS in series per side, replica gate-bias loop, HPSEL scaling, power-on and on-demand fast settle |
 | trefa_bias | IREF IBP IBPC VCM IREP VDD VSS | Composite mirrors from the 20 nA reference, VCM stack, replica current |
 
-The top-level pins are INP, INN, OUTP, OUTN, HPSEL0, HPSEL1, IREF, VDD and
-VSS. IREF sinks a 20 nA reference current drawn from VDD.
+The top-level pins are INP, INN, OUTP, OUTN, HPSEL0, HPSEL1, SETTLE, IREF,
+VDD and VSS, in that order. IREF sinks a 20 nA reference current drawn from
+VDD.
+
+SETTLE is an active-high CMOS input. While it is high, the pseudo-resistor
+gates are pulled low and two hv NMOS switches join GP to OUTN and GN to
+OUTP, as the power-on fast settle does after the supply ramp. When it falls,
+the replica loop takes the gate bias back and the switches open. A host that
+knows when a stimulation pulse or an electrode artifact has driven the
+outputs away pulses SETTLE for about 1 ms, which clears the input
+capacitors in place of up to 1.4 s of recovery. Every bench but the settle
+benches ties SETTLE low through 10 kOhm, so every row is judged with it off.
 
 ## 2. Results
 
