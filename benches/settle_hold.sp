@@ -21,9 +21,10 @@ save outp outn
 * ============================================================================
 * Transient
 * ============================================================================
-* First-order integration, as in settle_pulse
+* First-order integration, as in settle_pulse. Steps may grow to 1 ms,
+* because 50 us steps over the 1.45 s run passed 30 minutes.
 option maxord=1
-tran 50u 1.451 0.2 50u
+tran 50u 1.451 0.2 1m
 linearize outp outn
 let vout = v(outp) - v(outn)
 let phase = 2*pi*10*time

@@ -390,3 +390,44 @@ second-order integration could not follow. More iterations, a looser
 tolerance, trapezoidal integration, KLU and a larger gmin up to 1e-15 each
 failed. First-order integration (maxord=1) passed at every corner and is
 used in that bench.
+
+45. Tail headroom and code 11 with every block drawn
+====================================================
+
+With every block extracted, the OTA tail VSD at slow_cold fell to 158.7 mV
+nominal and 146.9 mV in the worst of 30 samples, against 150 mV, while the
+ratio of codes 11 and 10 stood at 2.91 against 2.8. VCM sets both in
+opposite directions: code 11 needs VCM for the pseudo-resistors' VSG, and
+the tail needs it low. VCM was therefore kept, and the input pair's VSG was
+lowered instead by shortening the bias's PMOS masters from 10 to 8 um, which
+takes the OTA tail current down by about a fifth (worst sample 159.3 mV).
+Masters of 13 um, tried first, raised the tail current and took the tail to
+140 mV, because a longer master sets a higher gate voltage for the same
+current.
+
+46. Upper corner at the fast, low-supply, hot crossing
+======================================================
+
+The lower tail current put the upper corner at 242 Hz at fast_hot and
+200.7 Hz at the ff, 1.08 V, 70 C crossing. One of the four band-limiting MIM
+units a side was left out of the OTA, in its schematic and its drawing,
+which gives 298 Hz at fast_hot and 249 Hz at that crossing.
+
+47. Operating point of the held OTA bench
+=========================================
+
+In the planted capacitor fault's run, the model's held-OTA deck found no
+operating point at slow_cold (gmin and source stepping failed), and the
+transient fallback left a wrong bias, so the model bench stopped on a
+negative gm and the fault went uncaught. The same deck converged in the
+clean run, with held levels that differed in the eighth digit. The deck now
+solves its operating point with a 1 pA absolute tolerance, because it takes
+only small-signal admittances.
+
+48. Operating point at the ff, 1.32 V, 0 C crossing
+===================================================
+
+After the band-limiting change, the ac bench at the ff, 1.32 V, 0 C crossing
+found no operating point (gmin stepping, source stepping and the transient
+fallback all failed). The same bench had converged there with four MIM
+units a side. The case is listed in the crossings record and was not mended.

@@ -44,9 +44,11 @@ xmc_t   IBPC   IBPC  mc_m  VDD  sg13_lv_pmos  w=2u  l=1u   ng=2  as=0.7p  ad=0.7
 * in common centroid, because the kit's narrow-width effect skews the
 * current ratios of unequal fingers by up to 25%. xva is 1.25 um wide and
 * 24 um long, which puts VCM where code 11 of the pseudo-resistors keeps its
-* lower-corner ratio at slow_cold while the OTA tail keeps 6 UT in the worst
-* of 30 mismatch samples (ac bench at slow_cold on the drawn bias: VCM
-* 0.271 V, tail VSD 165 mV nominal and 152 mV worst, ratio 11 to 10 of 2.95).
+* lower-corner ratio at slow_cold. The PMOS masters are 8 um long rather
+* than 10, which takes the OTA tail down by a fifth, so the tail keeps 6 UT
+* in the worst of 30 mismatch samples at slow_cold (ac bench with every block
+* drawn: VCM 0.271 V, tail VSD 166 mV nominal and 159 mV worst, ratio of
+* codes 11 and 10 of 2.91).
 xsa_b   sa_m   IREF  VSS   VSS  sg13_lv_nmos  w=2u    l=20u  ng=2  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xsa_t   vx     IREF  sa_m  VSS  sg13_lv_nmos  w=2u    l=2u   ng=2  as=0.7p   ad=0.7p   ps=4.7u  pd=4.7u
 xva     vx     vx    VDD   VDD  sg13_lv_pmos  w=1.25u l=24u  as=0.43p  ad=0.43p  ps=3.2u  pd=3.2u
