@@ -240,7 +240,10 @@ for i, j in SITES:
         rect("TopMetal1", x + 37.5, y + 17, x + 40.5, y + 21)
     if j == 0 and (i, j + 1) in SITES:
         rect("TopMetal1", x + 17, y + 37.5, x + 21, y + 40.5)
-rect("Metal5", MX - 0.6, MY - 0.6, MX + 158.6, MY + 78.6)
+# The sheet covers the used sites only, because Metal5 wider than 30 um
+# away from a MIM needs slits (Slt.c.M5).
+for i, j in SITES:
+    rect("Metal5", MX + 40 * i - 1.0, MY + 40 * j - 1.0, MX + 40 * i + 39.0, MY + 40 * j + 39.0)
 for i, net in ((0, "OUTN"), (2, "OUTP")):
     x = MX + 40 * i + 19
     rect("TopMetal1", x - 2, MY - 3.0, x + 2, MY + 1.0)

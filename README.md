@@ -66,45 +66,51 @@ input is driven through a Randles electrode model and each output carries
 1 pF. Three runs are shown side by side.
 
 - Schematic: `make schematic` (`signoff sim signoff/trefa.toml` over every
-  row's bench with `--schematic`), the whole channel on its schematic.
-- Extracted: `signoff run signoff/trefa.toml`, with trefa_ota and trefa_cmfb
-  simulated from their extraction (Magic, capacitance) and the other blocks
-  on their schematic.
+  row's bench with `--schematic`), the whole channel on its schematic, with
+  the estimated wires between the blocks.
+- Extracted: `signoff run signoff/trefa.toml`, with all five leaf blocks
+  (trefa_ota, trefa_cmfb, trefa_caps, trefa_pseudores and trefa_bias)
+  simulated from their extraction (Magic, capacitance) and the estimated
+  wires between the blocks.
 - Model: `make model`, the real-number model with parameters from block
-  benches at each corner (core extracted). Its noise leaves out the
+  benches at each corner, every block extracted. Its noise leaves out the
   electrodes, and its power is its supply current at 1.2 V.
 
 All three runs are of the design at the commit that holds this table.
 
 | Figure | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Model tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.34 | 39.36 | 39.55 | 39.48 | 39.52 | 39.54 | 39.47 | 39.50 | dB |
-| Upper -3 dB corner | 200 to 600 | 356 | 370 | 353 | 346 | 360 | 342 | 339 | 349 | 335 | Hz |
-| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.108 | 0.089 | 0.372 | 0.128 | 0.108 | 0.403 | 0.132 | 0.112 | 0.422 | Hz |
-| Input-referred noise, 1 to 200 Hz | at most 7 | 4.04 | 3.81 | 4.40 | 4.04 | 3.81 | 4.40 | 4.02 | 3.79 | 4.38 | uVrms |
-| CMRR at 50 Hz, worst of 30 samples | at least 60 | 91.2 | 90.4 | 91.6 | 87.7 | 87.1 | 87.7 |  | |  | dB |
-| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 88.6 | 86.4 | 90.1 | 87.6 | 84.6 | 89.7 |  | |  | dB |
-| Power | at most 500 | 419 | | | 419 | | | 419 | |  | nW |
-| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.27 | 39.35 | 39.56 | 39.42 | 39.51 |  | |  | dB |
-| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 72.6 | 65.5 | 70.3 | 63.3 | 66.8 | 66.0 |  | |  | dB |
-| Phase margin, differential loop | at least 45 | 93.6 | 94.1 | 94.0 | 92.6 | 93.2 | 92.9 |  | |  | deg |
-| Phase margin, common-mode loop | at least 45 | 68.4 | 68.4 | 67.9 | 68.2 | 68.4 | 67.4 |  | |  | deg |
-| Settling after a supply ramp, worst start | at most 200 | 29 | 42 | 19 | 29 | 42 | 19 |  | |  | ms |
-| 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.27 | 39.34 | 39.56 | 39.43 | 39.49 |  | |  | dB |
-| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 185.5 | 158.0 | 225.2 | 184.4 | 157.0 | 224.2 |  | |  | mV |
-| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 184.8 | 157.8 | 223.7 | 183.9 | 156.8 | 223.0 |  | |  | mV |
-| Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.53 | 4.79 | 2.13 | 4.55 | 4.80 | 2.20 |  | |  | |
-| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.59 | 4.65 | 3.31 | 4.59 | 4.66 | 3.40 |  | |  | |
-| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.94 | 3.27 | 3.60 | 3.93 | 3.26 | 3.63 |  | |  | |
+| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.39 | 39.35 | 39.53 | 39.49 | 39.47 | 39.51 | 39.48 | 39.45 | dB |
+| Upper -3 dB corner | 200 to 600 | 338 | 361 | 316 | 321 | 344 | 298 | 324 | 344 | 301 | Hz |
+| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.149 | 0.153 | 0.388 | 0.174 | 0.182 | 0.409 | 0.179 | 0.188 | 0.428 | Hz |
+| Input-referred noise, 1 to 200 Hz | at most 7 | 4.30 | 4.01 | 4.76 | 4.38 | 4.08 | 4.87 | 4.27 | 3.99 | 4.73 | uVrms |
+| CMRR at 50 Hz, worst of 30 samples | at least 60 | 92.6 | 92.1 | 92.9 | 91.7 | 91.3 | 91.7 |  | |  | dB |
+| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 86.7 | 84.5 | 88.0 | 86.5 | 84.6 | 87.4 |  | |  | dB |
+| Power | at most 500 | 352 | | | 352 | | | 352 | |  | nW |
+| 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.35 | 39.35 | 39.53 | 39.46 | 39.47 |  | |  | dB |
+| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 66.0 | 62.6 | 63.1 | 71.0 | 69.6 | 70.0 |  | |  | dB |
+| Phase margin, differential loop | at least 45 | 93.5 | 93.7 | 94.0 | 92.5 | 92.8 | 92.9 |  | |  | deg |
+| Phase margin, common-mode loop | at least 45 | 71.5 | 71.3 | 71.6 | 71.4 | 71.3 | 71.3 |  | |  | deg |
+| Settling after a supply ramp, worst start | at most 200 | 21 | 25 | 17 | 22 | 26 | 18 |  | |  | ms |
+| 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.35 | 39.33 | 39.53 | 39.46 | 39.45 |  | |  | dB |
+| 10 Hz gain change after a SETTLE pulse | at most 1 | not run (see below) | 0.001 | 0.019 | 0.004 | 0.001 | 0.013 |  | |  | dB |
+| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 181.8 | 158.0 | 218.2 | 182.3 | 159.3 | 218.3 |  | |  | mV |
+| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 181.3 | 157.8 | 216.6 | 181.9 | 159.3 | 216.9 |  | |  | mV |
+| Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.54 | 4.77 | 2.22 | 4.60 | 4.81 | 2.32 |  | |  | |
+| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.57 | 4.55 | 3.39 | 4.59 | 4.55 | 3.50 |  | |  | |
+| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.91 | 2.95 | 3.61 | 3.82 | 2.91 | 3.58 |  | |  | |
 
-The last five rows are the project's own. Power is judged at tt only. The
+The last six rows are the project's own. Power is judged at tt only. The
 ratio of the lower corners at HPSEL 01 and 00 misses at fast_hot, because at
 70 C each pseudo-resistor device keeps a conductance that its gate cannot
 remove, which lifts code 00 (TREFA lower-corner selection, section 2, holds
 the three attempts). It stands in `signoff/pending`, and `make schematic`
-exits non-zero while the ratio misses. The model row takes its parameters
-from block benches with the core extracted, and differs from the
-transistors by 0.011, 0.009 and 0.019 dB at tt, slow_cold and fast_hot.
+exits non-zero while the ratio misses. On the schematic at tt the settle
+transient stopped at 'timestep too small' as SETTLE rose, so that row was not
+measured there. The same deck runs to the end on the extracted blocks at
+every corner (TREFA design notes, section 44). The model row takes its
+parameters from block benches with every block extracted, and differs from
+the transistors by 0.012, 0.010 and 0.019 dB at tt, slow_cold and fast_hot.
 
 ## 3. Drawn core
 
