@@ -117,3 +117,32 @@ fast_hot, where the sign-off gives 2.20 on the extracted core. At 70 C each
 pseudo-resistor device keeps a conductance floor that its gate cannot remove
 and that grows with its width, so code 00 sits above a quarter of code 01.
 This ratio is a row of the project's own and carries no specification limit.
+
+3. Every block drawn
+====================
+
+After trefa_caps, trefa_pseudores and trefa_bias were drawn, the bias was
+re-centred and one band-limiting MIM unit a side was left out, the ac bench
+alone was rerun at the crossings, with every block simulated from its
+extraction (``signoff sim crossings/trefa_crossings.toml ac --corner
+ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold``, no mismatch samples).
+The figures of sections 1 and 2 are from the design before these changes.
+The results are listed in the following table.
+
+=============================  ==========  ============  ==========  ============  ============
+Figure                         ff_low_hot  ss_high_cold  ss_low_hot  ff_high_cold  Locked row
+=============================  ==========  ============  ==========  ============  ============
+Gain at 20 Hz (dB)             39.493      39.529        39.475      not run       38.5 to 40.5
+Upper corner (Hz)              248.8       418.7         271.9       not run       200 to 600
+Lower corner, 00 (Hz)          0.3366      0.2306        0.2937      not run       at most 1
+Ratio 11 to 10                 3.584       3.822         3.643       not run
+v(GP) - v(OUTN) (mV)           -1.144      -0.142        -1.048      not run
+OTA tail VSD (mV)              223.0       168.8         213.6       not run
+=============================  ==========  ============  ==========  ============  ============
+
+At ff_high_cold ngspice found no operating point. Gmin stepping, source
+stepping and the transient fallback each failed, and the run was stopped.
+The same bench converged there before the band-limiting change. The case is
+listed in ``signoff/pending`` and was not mended. The noise, loop and
+start-up benches were not rerun at the crossings.
+

@@ -15,14 +15,14 @@ IHP SG13G2, for battery-less implantable neural-interface chips. Each input
 is coupled through a 40 pF capacitor to a self-cascode OTA, and a 400 fF
 feedback capacitor with a series-PMOS pseudo-resistor closes the loop to the
 opposite output. The channel gives 39.5 dB from a fraction of a hertz to
-about 350 Hz for 419 nW from one 1.2 V supply. Two select pins set the lower
-corner.
+about 320 Hz for 352 nW from one 1.2 V supply. Two select pins set the lower
+corner, and a third clears the input capacitors on demand.
 
 Every figure names its run and whether it is extracted, schematic or model.
-Extracted means trefa_ota and trefa_cmfb simulated from their Magic
-extraction, with the other blocks on their schematic. The sign-off run is
-``signoff run signoff/trefa.toml``. No figure in this datasheet comes from
-silicon.
+Extracted means all five leaf blocks (trefa_ota, trefa_cmfb, trefa_caps,
+trefa_pseudores and trefa_bias) simulated from their Magic extraction, with
+estimated wires between the blocks. The sign-off run is ``signoff run
+signoff/trefa.toml``. No figure in this datasheet comes from silicon.
 
 2. Pins
 =======
@@ -38,6 +38,7 @@ OUTP    output     Positive output, drives up to 1 pF (ADC sampling capacitor)
 OUTN    output     Negative output, drives up to 1 pF
 HPSEL0  input      Lower-corner select, bit 0, CMOS level (0 or VDD)
 HPSEL1  input      Lower-corner select, bit 1, CMOS level (0 or VDD)
+SETTLE  input      Fast settle on demand, active high, CMOS level (0 or VDD)
 IREF    input      Reference current, 20 nA drawn from VDD into the pin
 VDD     supply     1.08 to 1.32 V
 VSS     supply     Ground and substrate
@@ -57,19 +58,19 @@ Supply                 1.08 to 1.32 V         1.2 V typical
 Temperature            0 to 70 C              27 C typical
 Reference current      20 nA                  from VDD into IREF
 Output load            1 pF per output
-HPSEL levels           0 or VDD               driven through 10 kOhm in benches
+HPSEL, SETTLE levels   0 or VDD               driven through 10 kOhm in benches
 =====================  =====================  ==================================
 
 The lower corner at each HPSEL code (HPSEL1 HPSEL0) is given below, from the
-ac bench of the sign-off run on the extracted core.
+ac bench of the sign-off run, extracted.
 
 =====  =======  =========  ========  ====
 Code   tt       slow_cold  fast_hot  Unit
 =====  =======  =========  ========  ====
-00     0.128    0.108      0.403     Hz
-01     0.584    0.520      0.887     Hz
-10     2.68     2.42       3.02      Hz
-11     10.6     7.89       10.9      Hz
+00     0.174    0.182      0.409     Hz
+01     0.800    0.877      0.949     Hz
+10     3.67     3.99       3.32      Hz
+11     14.0     11.6       11.9      Hz
 =====  =======  =========  ========  ====
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, MIM +10%) and
@@ -78,22 +79,22 @@ fast_hot (ff, 1.32 V, 70 C, MIM -10%).
 4. Electrical characteristics
 =============================
 
-The characteristics below come from the sign-off run on the extracted core,
-nominal devices, with the specification's limits beside them.
+The characteristics below come from the sign-off run, extracted, nominal
+devices, with the specification's limits beside them.
 
 =========================================  ============  ======  =========  ========  ======
 Characteristic                             Limit         tt      slow_cold  fast_hot  Unit
 =========================================  ============  ======  =========  ========  ======
-Mid-band gain at 20 Hz                     38.5 to 40.5  39.55   39.48      39.52     dB
-Upper -3 dB corner                         200 to 600    346     360        342       Hz
-Lower -3 dB corner, HPSEL 00               at most 1     0.128   0.108      0.403     Hz
-Input-referred noise, 1 to 200 Hz          at most 7     4.04    3.81       4.40      uVrms
-10 Hz gain, tone transient                 38.5 to 40.5  39.56   39.42      39.51     dB
-Differential phase margin                  at least 45   92.6    93.2       92.9      deg
-Common-mode phase margin                   at least 45   68.2    68.4       67.4      deg
-Settling after a supply ramp, worst start  at most 200   29      42         19        ms
-Output common mode                                       0.443   0.257      0.643     V
-Power                                      at most 500   419                          nW
+Mid-band gain at 20 Hz                     38.5 to 40.5  39.53   39.49      39.47     dB
+Upper -3 dB corner                         200 to 600    321     344        298       Hz
+Lower -3 dB corner, HPSEL 00               at most 1     0.174   0.182      0.409     Hz
+Input-referred noise, 1 to 200 Hz          at most 7     4.38    4.08       4.87      uVrms
+10 Hz gain, tone transient                 38.5 to 40.5  39.53   39.46      39.47     dB
+Differential phase margin                  at least 45   92.5    92.8       92.9      deg
+Common-mode phase margin                   at least 45   71.4    71.3       71.3      deg
+Settling after a supply ramp, worst start  at most 200   22      26         18        ms
+Output common mode                                       0.457   0.265      0.664     V
+Power                                      at most 500   352                          nW
 =========================================  ============  ======  =========  ========  ======
 
 The noise includes both electrodes. Power is judged at tt only and comes
@@ -114,17 +115,17 @@ below (bench ``tone_trace``, extracted).
 ===========
 
 The mismatch rows run 30 fixed-seed samples at every corner (5 for the
-residue), on the extracted core, in the sign-off run. The worst sample at
+residue), extracted, in the sign-off run. The worst sample at
 each corner is given below.
 
 =============================================  ============  ======  =========  ========  ====
 Figure                                         Limit         tt      slow_cold  fast_hot  Unit
 =============================================  ============  ======  =========  ========  ====
-CMRR at 50 Hz                                  at least 60   87.7    87.1       87.7      dB
-PSRR at 50 Hz                                  at least 50   87.6    84.6       89.7      dB
-50 Hz residue below the 10 Hz output           at least 30   63.3    66.8       66.0      dB
-OTA tail source-drain voltage, HPSEL 00        at least 150  184.4   157.0      224.2     mV
-OTA tail source-drain voltage, HPSEL 11        at least 150  183.9   156.8      223.0     mV
+CMRR at 50 Hz                                  at least 60   91.7    91.3       91.7      dB
+PSRR at 50 Hz                                  at least 50   86.5    84.6       87.4      dB
+50 Hz residue below the 10 Hz output           at least 30   71.0    69.6       70.0      dB
+OTA tail source-drain voltage, HPSEL 00        at least 150  182.3   159.3      218.3     mV
+OTA tail source-drain voltage, HPSEL 11        at least 150  181.9   159.3      216.9     mV
 =============================================  ============  ======  =========  ========  ====
 
 The PSRR limit is a stretch goal of the specification. The tail rows are the
@@ -133,33 +134,35 @@ project's own.
 6. Crossings
 ============
 
-``make crossings`` runs ac, noise, loop and startup once at the four crossings
-of the specification's ranges (ff_low_hot, ss_high_cold, ss_low_hot,
-ff_high_cold) on the extracted core. Every locked row holds there. The gain
-at 20 Hz lies between 39.47 and 39.57 dB, the upper corner between 283 and
-442 Hz, the lower corner at HPSEL 00 between 0.14 and 0.33 Hz, the noise
-between 3.68 and 4.62 uVrms and the common-mode phase margin between 64.2
-and 72.2 deg. The full tables are in the TREFA crossings record.
+With every block extracted, the ac bench was run once at the four crossings
+of the specification's ranges (``signoff sim crossings/trefa_crossings.toml
+ac``, no mismatch samples). At ff_low_hot, ss_high_cold and ss_low_hot the
+gain at 20 Hz lies between 39.48 and 39.53 dB, the upper corner between 249
+and 419 Hz and the lower corner at HPSEL 00 between 0.23 and 0.34 Hz. At
+ff_high_cold ngspice found no operating point, so that crossing is not
+characterised. The noise, loop and start-up benches were not rerun at the
+crossings after the blocks were drawn. The TREFA crossings record holds
+these runs and the earlier ones.
 
 7. Supply current by branch
 ===========================
 
 The supply current of each block comes from its own bench in the model run
-(``make model``, mean of a transient, core extracted).
+(``make model``, mean of a transient, every block extracted).
 
 =================  ======  =========  ========  ====
 Branch             tt      slow_cold  fast_hot  Unit
 =================  ======  =========  ========  ====
 Reference (IREF)   20.0    20.0       20.0      nA
-trefa_bias         76.9    76.9       82.2      nA
-trefa_ota          202.3   208.3      208.2     nA
-trefa_cmfb         45.4    45.7       48.1      nA
-trefa_pseudores    4.9     4.0        6.3       nA
-Total              349.5   354.9      364.7     nA
+trefa_bias         79.0    79.5       82.6      nA
+trefa_ota          152.8   162.0      148.5     nA
+trefa_cmfb         34.3    35.6       34.4      nA
+trefa_pseudores    7.0     6.9        7.2       nA
+Total              293.1   304.0      292.8     nA
 =================  ======  =========  ========  ====
 
-At tt the total is 419.4 nW at 1.2 V, which matches the power bench of the
-sign-off run (419.4 nW).
+At tt the total is 351.7 nW at 1.2 V, which matches the power bench of the
+sign-off run (351.7 nW, extracted).
 
 8. Noise
 ========
@@ -236,7 +239,38 @@ other codes were not run.
 
 .. image:: datasheet_recovery.png
 
-11. Model
+11. Fast settle on demand
+=========================
+
+While SETTLE is high, the pseudo-resistor gates are pulled to VSS and two hv
+NMOS switches join GP to OUTN and GN to OUTP, as the power-on fast settle
+does after the supply ramp. When SETTLE falls, the replica loop takes the
+gate bias back within about a millisecond and the switches open. A 1 ms
+pulse clears an electrode step in place of the recovery of section 10.
+
+A 50 mV differential step with 1 ms edges is applied to the electrodes under
+the 1 mV, 10 Hz tone at HPSEL 00. SETTLE is driven high for 1 ms from 5 ms
+after the step, through 10 kOhm with 10 us edges, and falls as the tone
+crosses zero. The 10 Hz gain over one period from 50 to 150 ms after SETTLE
+falls is compared with the gain before the step (bench ``settle_pulse`` in
+the sign-off run, extracted).
+
+==============================================  ======  =========  ========  ====
+Figure                                          tt      slow_cold  fast_hot  Unit
+==============================================  ======  =========  ========  ====
+10 Hz gain before the step                      39.54   39.47      39.49     dB
+10 Hz gain 50 to 150 ms after SETTLE falls      39.54   39.48      39.51     dB
+Change (project's limit at most 1)              0.004   0.001      0.013     dB
+Differential output offset after SETTLE         0.46    1.50       2.71      mV
+==============================================  ======  =========  ========  ====
+
+The offset left by the switches' charge as they open is a few millivolts, a
+small part of the 100 mV peak that the gain row's tone needs at the output,
+and it decays with the lower corner. The edges of SETTLE's use (held through
+the supply ramp, held for 1 s, pulsed at HPSEL 11) are recorded in the TREFA
+plan review, section 5.
+
+12. Model
 =========
 
 ``model/trefa_channel.sv`` is a real-number SystemVerilog model of the channel
@@ -247,41 +281,52 @@ pseudo-resistor's resistance, white and flicker noise, the output offset and
 the supply current. Cf_eff is Cf plus the OTA's own capacitance from each
 input to the opposite output. The ``model`` bench measures every parameter
 on a bench of its own block at the corner, then compares the model's 20 Hz
-gain with the transistors' (``make model``; OTA and CMFB extracted).
+gain with the transistors' (``make model``; every block extracted).
 
 ==========================================  ======  =========  ========  ======
 Figure                                      tt      slow_cold  fast_hot  Unit
 ==========================================  ======  =========  ========  ======
-OTA open-loop gain A0                       71.5    68.4       70.5      dB
-OTA gm, one side                            2.42    2.71       2.18      uS
-OTA input to opposite output, C_fb          7.37    7.21       7.57      fF
-OTA input capacitance, Cp                   893     880        917       fF
-Cin                                         40.04   44.01      36.08     pF
-Cf, bank and pseudo-resistor                402.8   442.6      362.6     fF
-Pseudo-resistor, HPSEL 00                   2.93    3.15       1.02      TOhm
-Model gain at 20 Hz                         39.54   39.47      39.50     dB
-Transistor gain at 20 Hz                    39.55   39.48      39.52     dB
-Difference (limit at most 0.3)              0.011   0.009      0.019     dB
-Model upper corner                          339     349        335       Hz
-Model lower corner, HPSEL 00                0.132   0.112      0.422     Hz
-Model noise, 1 to 200 Hz, no electrodes     4.02    3.79       4.38      uVrms
+OTA open-loop gain A0                       71.9    69.8       70.6      dB
+OTA gm, one side                            1.85    2.14       1.58      uS
+OTA input to opposite output, C_fb          7.37    7.20       7.57      fF
+OTA input capacitance, Cp                   875     863        898       fF
+Cin                                         40.40   44.36      36.44     pF
+Cf, bank and pseudo-resistor                408.2   448.1      368.2     fF
+Pseudo-resistor, HPSEL 00                   2.14    1.86       0.99      TOhm
+Model gain at 20 Hz                         39.51   39.48      39.45     dB
+Transistor gain at 20 Hz                    39.53   39.49      39.47     dB
+Difference (limit at most 0.3)              0.012   0.010      0.019     dB
+Model upper corner                          324     344        301       Hz
+Model lower corner, HPSEL 00                0.179   0.188      0.428     Hz
+Model noise, 1 to 200 Hz, no electrodes     4.27    3.99       4.73      uVrms
 ==========================================  ======  =========  ========  ======
 
-12. Layout
+13. Layout
 ==========
 
-trefa_ota and trefa_cmfb are drawn by ``layout/trefa_core.py`` and pass the
-kit's KLayout DRC with no error and LVS by netgen (``signoff run
-signoff/trefa_core.toml``). Area is reported only.
+Every leaf block is drawn by a klayout.db script and passes the kit's
+KLayout DRC with no error and LVS by netgen, each in its own configuration
+(``signoff run signoff/trefa_core.toml`` and likewise ``trefa_caps``,
+``trefa_pseudores`` and ``trefa_bias``). Area is the bounding box, reported
+only.
 
-==========  =================  ==========
-Cell        Size               Area
-==========  =================  ==========
-trefa_ota   162.6 x 130.3 um   21,182 um2
-trefa_cmfb  66.1 x 56.8 um     3,758 um2
-==========  =================  ==========
+===============  =================  ==========
+Cell             Size               Area
+===============  =================  ==========
+trefa_ota        162.6 x 130.7 um   21,247 um2
+trefa_cmfb       66.1 x 56.8 um     3,758 um2
+trefa_caps       294.8 x 330.2 um   97,343 um2
+trefa_pseudores  127.2 x 125.3 um   15,933 um2
+trefa_bias       75.6 x 70.3 um     5,315 um2
+Sum                                 143,596 um2
+===============  =================  ==========
 
-The capacitor banks, the pseudo-resistors and the bias are not drawn.
+The blocks are not yet assembled into one drawn channel. The README's
+floorplan places them in about 544 by 345 um (0.19 mm2) and gives the
+estimated wires between them, which every channel run includes.
 
 .. image:: trefa_ota.png
 .. image:: trefa_cmfb.png
+.. image:: trefa_caps.png
+.. image:: trefa_pseudores.png
+.. image:: trefa_bias.png

@@ -31,7 +31,7 @@ runs them. The corner parts of these runs come with the corners.
      - Thin-oxide PMOS leaks tens of picoamps into GP and GN, so the pseudo-resistor corner moves to hundreds of hertz.
      - high
      - Input composites, their VCM replica and the CMFB pairs are sg13_hv_pmos. The pseudo-resistors moved to sg13_hv_pmos too, because a thin-oxide 0.15/0.5 um device leaked 75 to 110 fA at fast_hot.
-     - ``ac`` prints the DC current through each pseudo-resistor (``ipr_p_fa`` 0.23 fA, 1.42 fA at fast_hot) and v(GP) - v(OUTN) (``vpr_p_mv`` -0.55 mV). ``noise`` prints each device's share.
+     - ``ac`` printed the DC current through each pseudo-resistor (``ipr_p_fa`` 0.23 fA, 1.42 fA at fast_hot) and v(GP) - v(OUTN) (``vpr_p_mv`` -0.55 mV) on the first channel. The currents now come from ``pr_currents``, run on the schematic by ``make schematic``, because an extracted block renumbers its devices. It gives 0.24, 0.066 and 0.86 fA through the device, and 0.24, 0.066 and 1.54 fA into GP, at tt, slow_cold and fast_hot. ``noise`` prints each device's share.
    * - DR-2
      - VCM has no defined drop and is loaded by IREP, so VCM and the tail headroom collapse at slow_cold with HPSEL 11.
      - high
@@ -128,7 +128,7 @@ schematic.
      - A circuit fault that patches the CMFB schematic changes nothing that is simulated once the CMFB is drawn.
      - high
      - The channel's circuit fault doubles the width of the IBP sink in trefa_bias. The CMFB slip is a layout fault of the core: its patch swaps the sensing pairs' drains in the drawing script, and its build reruns the script.
-     - The doubled IBP sink gave f_upper 678.5 Hz at fast_hot on the schematic, outside 200 to 600 Hz. A second circuit fault drops the last unit of every bank in the capacitor generator (Cf of one unit), which gives a model gain of 45.07 dB at tt and fails the project's own row on the model's gain. The faults checks of both configurations run in CI.
+     - The doubled IBP sink gave f_upper 678.5 Hz at fast_hot on the schematic, outside 200 to 600 Hz. A second circuit fault drops the last unit of every bank in the capacitor generator (Cf of one unit), which gives a model gain of 45.07 dB at tt and fails the project's own row on the model's gain. The faults checks of both configurations run in CI. Once every block was drawn, the faults moved as DR-20 describes.
    * - DR-13
      - The replica's self-cascode partner sits in a leaking well of its own, which pulls the replica drain down.
      - low
@@ -140,7 +140,49 @@ schematic.
      - ``noise.sp`` no longer names schematic devices. ``make noise-shares`` runs the noise bench on the schematic at the three corners, and ``noise_shares.py`` sums the shares by device group, failing on an empty group or on shares that do not add up to the total.
      - See section 4.
 
-4. Noise shares
+4. Review of the whole channel drawn and SETTLE
+===============================================
+
+The plan for drawing the three remaining blocks and for the SETTLE pin was
+reviewed by one more reviewer with no part in it. The findings that concern
+the channel are kept below (DR-16 to DR-18 concern the ten-channel array and
+get their rows with it). Extracted here means every leaf block simulated from
+its extraction, with the estimated wires between the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-15
+     - Flipping the MIM plates in the drawn banks would put the kit's series resistors of the PLUS plates on GP and GN, which gave a false operating point before.
+     - high
+     - Every unit keeps its MINUS (Metal5) plate on GP or GN, as the schematic has it, and the drawing script says why.
+     - ``signoff run signoff/trefa_caps.toml`` (ac, trefa_caps alone extracted): v(GP) - v(OUTN) -0.61, -0.15 and -1.63 mV at tt, slow_cold and fast_hot, and the 20 Hz gain 39.40, 39.37 and 39.33 dB. With every block extracted (``signoff run signoff/trefa.toml``): -0.56, -0.13 and -1.57 mV. The banks add 272 fF from GP to the substrate, as extracted.
+   * - DR-19
+     - The well-junction estimates cannot stay inside a drawn trefa_pseudores, because its extraction has no well junction and LVS finds nothing drawn to match them.
+     - low
+     - The estimates on OUTP, OUTN and VCM moved into ``trefa_channel``, sized from the drawn wells (4.9 by 7.64 um for each pair, 20.94 by 7.64 um for the replica). The amplifier's tail well (39.0 by 2.24 um) leaks about 1 pA at 70 C, 0.3% of its 312 pA, which the schematic states beside the device.
+     - ``signoff sim signoff/trefa_pseudores.toml ac --corner fast_hot``. Schematic (``--schematic``): v(GP) - v(OUTN) -1.62 mV, lower corner 0.388, 0.863, 2.92 and 10.6 Hz at the four codes. trefa_pseudores extracted: -1.65 mV, 0.382, 0.855, 2.91 and 10.4 Hz.
+   * - DR-20
+     - Both earlier circuit faults patch blocks that are now drawn, so they would change nothing that is simulated.
+     - high
+     - Each circuit fault is a slip that the drawing follows. The capacitor generator fault drops one unit of every bank, and its build regenerates the netlist and redraws trefa_caps from it. The bias fault doubles the IBP sink in the netlist, from which trefa_bias is redrawn. Both stay LVS-clean. The core keeps its layout fault (CMFB drains swapped), and trefa_pseudores gains one (each pair's well tie drawn to the middle node).
+     - The capacitor fault fails ``model_gain_band`` in ``signoff/trefa.toml``, a figure of the model (44.92 to 45.03 dB at the three corners, against 38.5 to 40.5 dB). The bias fault fails ``bias_power`` in ``signoff/trefa_bias.toml`` (554.8 nW at tt, against 500 nW). LVS catches both layout faults, in ``signoff/trefa_core.toml`` and ``signoff/trefa_pseudores.toml``. Every faults check runs in CI.
+
+5. SETTLE at the edges of its use
+=================================
+
+SETTLE was run outside CI at the edges of its use, with every block
+extracted, by ``make settle-edges``. The results are listed below.
+
+SETTLE_EDGES_TABLE
+
+6. Noise shares
 ===============
 
 The shares below come from ``make noise-shares``, the noise bench on the

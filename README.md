@@ -112,37 +112,105 @@ every corner (TREFA design notes, section 44). The model row takes its
 parameters from block benches with every block extracted, and differs from
 the transistors by 0.012, 0.010 and 0.019 dB at tt, slow_cold and fast_hot.
 
-## 3. Drawn core
+## 3. Drawn blocks
 
-trefa_ota and trefa_cmfb are drawn by one klayout.db script,
-`layout/trefa_core.py`, from the kit's SG13_dev PCells. Each input composite
-is split into four equal units per device level, placed ABBA BAAB with a
-dummy at each end in one n-well on the tail. The NMOS loads and the VCMFB
-diode are interdigitated 5:5:1 with end dummies inside a substrate-tie ring,
-and the CMFB pairs are interdigitated, each pair in its own n-well on its
-tail. The band-limiting and feedforward MIM capacitors sit beside the
-devices. The drawn cells are listed in the following table, from
-`signoff run signoff/trefa_core.toml`.
+Every leaf block is drawn by a short klayout.db script in `layout/` from
+the kit's SG13_dev PCells, placed one at a time and joined by straight wires
+at given coordinates. `make layout` writes the five GDS files under
+`build/gds/`, which are never committed. The scripts of trefa_caps,
+trefa_pseudores and trefa_bias take their unit counts and device sizes from
+the block's netlist, so a change to the netlist redraws the block.
+
+- trefa_ota and trefa_cmfb (`layout/trefa_core.py`). Each input composite
+  is split into four equal units per device level, placed ABBA BAAB with a
+  dummy at each end in one n-well on the tail. The NMOS loads and the VCMFB
+  diode are interdigitated 5:5:1 with end dummies inside a substrate-tie
+  ring, and the CMFB pairs are interdigitated, each pair in its own n-well on
+  its tail. Three band-limiting MIM units a side sit beside the devices.
+- trefa_caps (`layout/trefa_caps.py`). One array of 11.5 um MIM units, 20
+  columns by 21 rows at a 13.4 um pitch, holds both sides in whole columns
+  ordered P N N P, so both banks share the array centre. Each side's two Cf
+  units sit in the centre row, and a ring of shorted dummy units surrounds
+  the array. Every unit keeps its MINUS (Metal5) plate on GP or GN, because
+  the kit's series resistor on the PLUS plate must not sit on the femtoamp
+  node (design review DR-15).
+- trefa_pseudores (`layout/trefa_pseudores.py`). Each pseudo-resistor pair
+  is one two-finger PMOS in its own n-well tied to its output-side terminal,
+  beside its settle switch at the top edge, so GP and GN are each a 1.7 um
+  strap that no switching net runs beside. The replica sits in its own well
+  on VCM, the loop amplifier's pair in a well on its tail, and the three
+  40 um timer MIMs along the bottom.
+- trefa_bias (`layout/trefa_bias.py`). The six IREF-gated NMOS sinks are one
+  mirrored row of 1 um units with a dummy at each end, so every leg shares
+  one centroid, and the PMOS masters form a second such row.
+
+The drawn blocks are listed in the following table, from `signoff run` of
+each block's own configuration (`signoff/trefa_core.toml`,
+`signoff/trefa_caps.toml`, `signoff/trefa_pseudores.toml`,
+`signoff/trefa_bias.toml`). Area is the bounding box, reported only.
 
 | Cell | Size | Area | Wiring capacitance | DRC (kit deck) | LVS |
 |---|---|---|---|---|---|
-| trefa_ota | 162.6 x 130.3 um | 21,182 um2 | 492 fF | 0 errors | match |
+| trefa_ota | 162.6 x 130.7 um | 21,247 um2 | 481 fF | 0 errors | match |
 | trefa_cmfb | 66.1 x 56.8 um | 3,758 um2 | 144 fF | 0 errors | match |
+| trefa_caps | 294.8 x 330.2 um | 97,343 um2 | 2,247 fF | 0 errors | match |
+| trefa_pseudores | 127.2 x 125.3 um | 15,933 um2 | 629 fF | 0 errors | match |
+| trefa_bias | 75.6 x 70.3 um | 5,315 um2 | 335 fF | 0 errors | match |
 
-The core's own row, the common-mode phase margin of the drawn OTA and CMFB
-alone on the extracted netlists (bench `core`), is given below.
+Each block's configuration holds one row on the channel with that block
+alone extracted and the others on their schematic, given below.
 
-| Row | Limit | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|---|
-| Common-mode phase margin, core | at least 45 | 68.4 | 68.6 | 67.7 | deg |
+| Configuration | Row | Limit | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| trefa_core | Common-mode phase margin, OTA and CMFB alone (bench `core`) | at least 45 | 71.4 | 71.3 | 71.3 | deg |
+| trefa_caps | Gain at 20 Hz (bench `ac`) | 38.5 to 40.5 | 39.40 | 39.37 | 39.33 | dB |
+| trefa_pseudores | Lower -3 dB corner, HPSEL 00 (bench `ac`) | at most 1 | 0.147 | 0.151 | 0.382 | Hz |
+| trefa_bias | Power (bench `power`) | at most 500 | 352 | | | nW |
 
 The project's own rule script (`make rules`) measures LU.b and the
-wide-metal spacing rules on the built GDS and finds no violation. The worst
-distance from an N+ area outside a well to a substrate tie is 19.3 um in
-trefa_ota, and trefa_cmfb holds no N+ area outside a well.
+wide-metal spacing rules on the five built GDS files and finds no
+violation. trefa_cmfb holds no N+ area outside a well, and trefa_caps holds
+no Activ at all.
+
+### 3.1 Floorplan
+
+The blocks are not yet assembled into one drawn channel. `trefa_channel`
+carries estimated wire loads between them, at 0.1 fF per um, from the
+following floorplan (um). GP and GN leave the capacitor array at its right
+edge beside the OTA inputs, and OUTP and OUTN return to the array's Cf units
+and the pseudo-resistors.
+
+```
+ 345 +-------------------------+----------------------+
+     |                         |  trefa_pseudores     |
+     |                         |  127 x 125           |
+ 215 |                         +----------------------+------------+
+     |   trefa_caps            |  trefa_ota           | trefa_cmfb |
+ INP-|   295 x 330      GP, GN |  163 x 130           | 66 x 57    |
+ INN-|              OUTP, OUTN |                      |            |
+  80 |                         +----------------------+------------+
+     |                         |  trefa_bias 76 x 70  |
+   0 +-------------------------+----------------------+
+     0                        305                    468          544
+```
+
+The estimated wires are listed in the following table.
+
+| Net | Length | Load |
+|---|---|---|
+| GP, GN | 130 um each | 13 fF each |
+| OUTP, OUTN | 200 um each | 20 fF each |
+| VCM | 250 um | 25 fF |
+| VCMFB | 60 um | 6 fF |
+| IBP | 80 um | 8 fF |
+| IBPC | 200 um | 20 fF |
+| IREP | 200 um | 20 fF |
 
 ![trefa_ota](doc/trefa_ota.png)
 ![trefa_cmfb](doc/trefa_cmfb.png)
+![trefa_caps](doc/trefa_caps.png)
+![trefa_pseudores](doc/trefa_pseudores.png)
+![trefa_bias](doc/trefa_bias.png)
 
 ## 4. Use
 
@@ -171,12 +239,13 @@ CI.
 
 | Target | Runs |
 |---|---|
-| `make rules` | LU.b and the wide-metal spacing rules on the built GDS |
-| `make plots` | the PNG of each drawn cell in `doc/` |
+| `make rules` | LU.b and the wide-metal spacing rules on the five built GDS files |
+| `make plots` | the PNG of each of the five drawn cells in `doc/` |
 | `make schematic` | every row's bench on the schematic of the whole channel |
-| `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges |
+| `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges, every block extracted |
 | `make noise-shares` | the noise bench on the schematic at the three corners, summed by device group |
 | `make records` | the common-mode step and the HPSEL step during the tone, and a 60 s noise record of the model with its spectrum |
+| `make settle-edges` | SETTLE held through the supply ramp, held for 1 s under the tone, and pulsed at HPSEL 11, at the three corners |
 | `make model` | the model bench at the three corners, which writes each corner's parameter file |
 | `make model-test` | the model's self-checking testbench in Icarus (also part of `make test`) |
 | `make datasheet` | the linearity, recovery and curve benches at the three corners, then the datasheet plots |
@@ -199,10 +268,12 @@ are thick-oxide instead, each for the reason given.
 | OTA loads and their VCMFB diode | sg13_hv_nmos | sg13_lv_nmos reaches a gm/gds of only 30 to 60 in weak inversion, which left the OTA at 37 dB of open-loop gain |
 | Pseudo-resistors and the low-current devices of trefa_pseudores | sg13_hv_pmos, sg13_hv_nmos | a thin-oxide pseudo-resistor leaked 75 to 110 fA of gate current at fast_hot, against 30 fA allowed at GP |
 
-Every n-well on a node carried by less than 1 nA carries the kit's isolbox
-in the schematic, with its isosub tied to its NWell. It is no drawn device,
-but an estimate of the well's junction to the substrate, which the MOS
-models leave out.
+Every n-well on a node carried by less than 1 nA carries the kit's isolbox,
+with its isosub tied to its NWell. It is no drawn device, but an estimate of
+the well's junction to the substrate, which the MOS models and the kit's
+extraction leave out. The estimates for the pseudo-resistor wells (on OUTP,
+OUTN and VCM) sit in `trefa_channel`, sized from the drawn wells, so that
+every configuration simulates them.
 
 The CMFB is instantiated beside the OTA in `trefa_channel`, and VCMFB is a
 port of both, so that the loop bench can open the common-mode loop at the
