@@ -170,8 +170,8 @@ sign-off run (351.7 nW, extracted).
 The input-referred noise density from ``.noise`` at the three corners
 (bench ``noise_density``, extracted, electrodes included) is plotted below
 with the density of a 60 s noise record of the model at tt (``make
-records``, model, electrodes not included). The record gives 3.99 uVrms over
-1 to 200 Hz, against 4.02 uVrms from the model's own equation and 4.04 uVrms
+records``, model, electrodes not included). The record gives 4.24 uVrms over
+1 to 200 Hz, against 4.27 uVrms from the model's own equation and 4.38 uVrms
 from ``.noise`` with the electrodes.
 
 .. image:: datasheet_noise.png
@@ -181,9 +181,9 @@ The density from ``.noise`` is given below at three frequencies.
 =========  =====  =========  ========  =======
 Frequency  tt     slow_cold  fast_hot  Unit
 =========  =====  =========  ========  =======
-1 Hz       1767   1692       1921      nV/rtHz
-10 Hz      509    485        548       nV/rtHz
-100 Hz     196    181        217       nV/rtHz
+1 Hz       1865   1783       2027      nV/rtHz
+10 Hz      541    512        590       nV/rtHz
+100 Hz     219    199        249       nV/rtHz
 =========  =====  =========  ========  =======
 
 9. Linear input range
@@ -194,22 +194,22 @@ third-harmonic distortion (HD3) of the differential output is measured over
 whole periods after the start transient (bench ``linearity``, ``make
 datasheet``, extracted). The range is set by the NMOS loads, which leave
 saturation as the outputs swing down. It is narrowest at slow_cold, where
-the outputs sit at 0.26 V.
+the outputs sit at 0.265 V.
 
 ==========================  ======  =========  ========  ====
 Input peak                  tt      slow_cold  fast_hot  Unit
 ==========================  ======  =========  ========  ====
-1 mV                        0.019   0.240      0.044     %
-2 mV                        0.080   2.69       0.241     %
-3 mV                        0.234   8.15       1.06      %
-5 mV                        5.67    15.3       7.76      %
-7 mV                        13.4    17.8       12.3      %
-10 mV                       18.8    16.8       16.0      %
-Largest input at 1% HD3     3.79    1.51       2.95      mV
+1 mV                        0.021   0.126      0.043     %
+2 mV                        0.085   1.72       0.240     %
+3 mV                        0.262   7.09       1.07      %
+5 mV                        4.62    15.1       7.81      %
+7 mV                        12.5    18.1       12.3      %
+10 mV                       18.6    17.6       16.0      %
+Largest input at 1% HD3     3.81    1.73       2.94      mV
 ==========================  ======  =========  ========  ====
 
 The largest input is interpolated in log-log between the two amplitudes that
-bracket 1%. HD2 stays below 0.7% at every amplitude and corner.
+bracket 1%. HD2 stays below 1% at every amplitude and corner.
 
 .. image:: datasheet_hd3.png
 
@@ -225,15 +225,15 @@ every window stays within 1 dB of the gain before the step.
 ==============================  ======  =========  ========  ====
 Figure                          tt      slow_cold  fast_hot  Unit
 ==============================  ======  =========  ========  ====
-10 Hz gain before the step      39.56   39.42      39.53     dB
-Recovery to within 1 dB         0.3     1.4        0.1       s
-10 Hz gain at the end (9.4 s)   39.56   39.41      39.53     dB
+10 Hz gain before the step      39.54   39.47      39.48     dB
+Recovery to within 1 dB         0.2     0.7        0.1       s
+10 Hz gain at the end (9.4 s)   39.54   39.46      39.48     dB
 ==============================  ======  =========  ========  ====
 
 The recovery is much faster than the tens of seconds that a femtoamp
 pseudo-resistor current would take. Once an output swings, the
-pseudo-resistor is driven hard on, and v(GP) - v(GN) falls from 21 mV to
-under 1 mV within about 50 ms. The remaining time is the decay of the output
+pseudo-resistor is driven hard on, and at tt v(GP) - v(GN) falls from 26 mV
+to under 1 mV within 31 ms of the step. The remaining time is the decay of the output
 offset, which is slowest at slow_cold. Steps in the other direction and at
 other codes were not run.
 

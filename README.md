@@ -55,7 +55,7 @@ OUTP, as the power-on fast settle does after the supply ramp. When it falls,
 the replica loop takes the gate bias back and the switches open. A host that
 knows when a stimulation pulse or an electrode artifact has driven the
 outputs away pulses SETTLE for about 1 ms, which clears the input
-capacitors in place of up to 1.4 s of recovery. Every bench but the settle
+capacitors in place of up to 0.7 s of recovery (datasheet, section 10). Every bench but the settle
 benches ties SETTLE low through 10 kOhm, so every row is judged with it off.
 
 ## 2. Results
