@@ -113,17 +113,17 @@ schematic.
      - A 50 mV electrode step leaves the channel saturated for seconds.
      - medium
      - None within the pins. The recovery is measured and stated in the datasheet.
-     - ``recovery`` (``make datasheet``, extracted, 10 s runs): the 10 Hz gain is back within 1 dB 0.3, 1.4 and 0.1 s after the step at tt, slow_cold and fast_hot. The saturated output drives the pseudo-resistor hard on, and v(GP) - v(GN) falls from 21 mV to under 1 mV within about 50 ms, so the case's seconds do not occur.
+     - ``recovery`` (``make datasheet``, extracted, 10 s runs): the 10 Hz gain is back within 1 dB 0.2, 0.7 and 0.1 s after the step at tt, slow_cold and fast_hot, every block extracted. The saturated output drives the pseudo-resistor hard on, and at tt v(GP) - v(GN) falls from 26 mV to under 1 mV within 31 ms, so the case's seconds do not occur. SETTLE (section 5) now clears such a step in about a millisecond.
    * - DR-10
      - The linear input range is a few millivolts at slow_cold.
      - medium
      - None now. The distortion against amplitude is measured and stated in the datasheet.
-     - ``linearity`` (``make datasheet``, extracted): HD3 reaches 1% at 3.79, 1.51 and 2.95 mV peak at tt, slow_cold and fast_hot.
+     - ``linearity`` (``make datasheet``, extracted): HD3 reaches 1% at 3.81, 1.73 and 2.94 mV peak at tt, slow_cold and fast_hot, every block extracted.
    * - DR-11
      - A model gain with Cf from the bank alone misses the OTA's own capacitance across Cf.
      - high
      - The model uses Cf plus the OTA's input-to-opposite-output capacitance, taken from a bench of the extracted OTA.
-     - ``model`` (``make model``): C_fb is 7.37, 7.21 and 7.57 fF on the extracted OTA at tt, slow_cold and fast_hot, and the model's 20 Hz gain differs from the transistors' by 0.011, 0.009 and 0.019 dB.
+     - ``model`` (``make model``): C_fb is 7.37, 7.20 and 7.57 fF on the extracted OTA at tt, slow_cold and fast_hot, and with every block extracted the model's 20 Hz gain differs from the transistors' by 0.012, 0.010 and 0.019 dB.
    * - DR-12
      - A circuit fault that patches the CMFB schematic changes nothing that is simulated once the CMFB is drawn.
      - high
