@@ -431,3 +431,11 @@ After the band-limiting change, the ac bench at the ff, 1.32 V, 0 C crossing
 found no operating point (gmin stepping, source stepping and the transient
 fallback all failed). The same bench had converged there with four MIM
 units a side. The case is listed in the crossings record and was not mended.
+
+49. Run time of the 1 s SETTLE hold
+===================================
+
+The settle_hold bench at 50 us steps and first-order integration passed
+signoff's 30-minute limit at every corner. Its steps may now grow to 1 ms
+and its limit is 60 minutes. At fast_hot it still runs for about three
+quarters of an hour, so it stays outside CI, in ``make settle-edges``.

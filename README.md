@@ -234,6 +234,10 @@ make test
 python3-pil for the datasheet plot script and its tests), checks that the
 EDA tools and the kit are on the machine, and calls `make test`.
 
+`.ci/run` on a clean clone took 828 s of wall time and 4,191 s of CPU time
+(70 minutes) on an 8-core machine, measured with `/usr/bin/time` around the
+whole script.
+
 The other targets are listed in the following table. None of them runs in
 CI.
 
