@@ -214,12 +214,12 @@ case is ``settle_pulse`` with both select pins high (``--at hpsel=1``).
    * - Hold: 10 Hz output while held, over the input
      - -58.9
      - -58.8
-     - FF_HELD
+     - not finished
      - dB
    * - Hold: 10 Hz gain change, 50 to 150 ms after release
      - 0.012
      - 0.015
-     - FF_SHIFT
+     - not finished
      - dB
    * - HPSEL 11: 10 Hz gain before the step
      - 34.47
@@ -236,7 +236,9 @@ In every case the channel settles within the 10 mV of the start-up row and
 returns to its gain. While SETTLE is held, the tone reaches the output about
 59 dB below the gain path, so the channel is off as intended. The 10 Hz
 gain at HPSEL 11 is low because that code puts the lower corner at 12 to
-14 Hz. FF_NOTE
+14 Hz. The hold case at fast_hot did not finish within signoff's 60-minute
+limit in two runs, so it has no figure there and was not checked at that
+corner.
 
 6. Noise shares
 ===============
