@@ -249,7 +249,7 @@ CI.
 | `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges, every block extracted |
 | `make noise-shares` | the noise bench on the schematic at the three corners, summed by device group |
 | `make records` | the common-mode step and the HPSEL step during the tone, and a 60 s noise record of the model with its spectrum |
-| `make settle-edges` | SETTLE held through the supply ramp, held for 1 s under the tone, and pulsed at HPSEL 11, at the three corners |
+| `make settle-edges` | SETTLE held through the supply ramp, held for 1 s under the tone, and pulsed at HPSEL 11, at the three corners (the 1 s hold does not finish within its 60 minutes at fast_hot, so the target exits non-zero) |
 | `make model` | the model bench at the three corners, which writes each corner's parameter file |
 | `make model-test` | the model's self-checking testbench in Icarus (also part of `make test`) |
 | `make datasheet` | the linearity, recovery and curve benches at the three corners, then the datasheet plots |
