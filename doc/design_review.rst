@@ -237,8 +237,8 @@ returns to its gain. While SETTLE is held, the tone reaches the output about
 59 dB below the gain path, so the channel is off as intended. The 10 Hz
 gain at HPSEL 11 is low because that code puts the lower corner at 12 to
 14 Hz. The hold case at fast_hot did not finish within signoff's 60-minute
-limit in two runs, so it has no figure there and was not checked at that
-corner.
+limit (an earlier run was stopped unfinished after 42 minutes), so it has no
+figure there and was not checked at that corner.
 
 6. Noise shares
 ===============

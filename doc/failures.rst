@@ -438,5 +438,6 @@ units a side. The case is listed in the crossings record and was not mended.
 The settle_hold bench at 50 us steps and first-order integration passed
 signoff's 30-minute limit at every corner. Its steps may now grow to 1 ms
 and its limit is 60 minutes, which tt and slow_cold meet. At fast_hot it
-did not finish within 60 minutes in two runs, so that case has no figure. The
+did not finish within 60 minutes (an earlier run was stopped unfinished
+after 42 minutes), so that case has no figure. The
 bench stays outside CI, in ``make settle-edges``.
