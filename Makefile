@@ -43,7 +43,7 @@ noise-shares: layout
 	done
 
 # Every row's bench on the schematic of the whole channel, beside the sign-off
-# on the extracted core
+# with every block extracted
 schematic: layout
 	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup pr_currents settle_pulse \
 	    --schematic -j 4 --out build/schematic
