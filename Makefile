@@ -16,7 +16,7 @@ CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
 
-.PHONY: all tone records noise-shares schematic crossings caps layout rules plots test unit signoff pending clean
+.PHONY: all tone records noise-shares schematic crossings caps muxbuf layout rules plots test unit signoff pending clean
 
 all: tone
 
@@ -90,6 +90,11 @@ caps: spice/trefa_caps.spice
 
 spice/trefa_caps.spice: spice/make_caps.py
 	$(PYTHON) spice/make_caps.py $@
+
+muxbuf: spice/trefa_muxbuf.spice
+
+spice/trefa_muxbuf.spice: spice/make_muxbuf.py
+	$(PYTHON) spice/make_muxbuf.py $@
 
 # ============================================================================
 # Drawn core, its rules and views
