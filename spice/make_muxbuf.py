@@ -12,11 +12,12 @@ RULE = "* " + "-" * 76
 TITLE = "* " + "=" * 76
 
 # Device lines, aligned as in the hand-written blocks
-TAIL_SWITCH  = "sg13_lv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
-INPUT        = "sg13_hv_pmos  w=8u    l=2u    ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
+TAIL_SWITCH  = "sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
+INPUT_BOTTOM = "sg13_hv_pmos  w=8u    l=2u    ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
+INPUT_TOP    = "sg13_hv_pmos  w=8u    l=0.5u  ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 DRAIN_SWITCH = "sg13_hv_pmos  w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.7u   pd=4.7u"
-INVERTER_N   = "sg13_lv_nmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.7u   pd=1.7u"
-INVERTER_P   = "sg13_lv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.7u   pd=1.7u"
+INVERTER_N   = "sg13_hv_nmos  w=1u    l=1u    as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
+INVERTER_P   = "sg13_hv_pmos  w=1u    l=1u    as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
 
 
 def row(*words):
@@ -41,8 +42,10 @@ def stages(side, output):
         lines += [
             f"* Channel {k}",
             row(f"xt{side}{k}", source, f"selb{k}", f"tail{side}", "VDD", TAIL_SWITCH),
-            row(f"xa{side}{k}", drain_a, f"{upper}{k}", source, "VDD", INPUT),
-            row(f"xb{side}{k}", drain_b, output, source, "VDD", INPUT),
+            row(f"xa{side}{k}_b", f"ma{side}{k}", f"{upper}{k}", source, "VDD", INPUT_BOTTOM),
+            row(f"xa{side}{k}_t", drain_a, f"{upper}{k}", f"ma{side}{k}", "VDD", INPUT_TOP),
+            row(f"xb{side}{k}_b", f"mb{side}{k}", output, source, "VDD", INPUT_BOTTOM),
+            row(f"xb{side}{k}_t", drain_b, output, f"mb{side}{k}", "VDD", INPUT_TOP),
             row(f"xc{side}{k}", f"dio{side}", f"selb{k}", drain_a, "VDD", DRAIN_SWITCH),
             row(f"xd{side}{k}", output, f"selb{k}", drain_b, "VDD", DRAIN_SWITCH),
             "",
