@@ -12,7 +12,7 @@ RULE = "* " + "-" * 76
 TITLE = "* " + "=" * 76
 
 # Device lines, aligned as in the hand-written blocks
-TAIL_SWITCH  = "sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
+TAIL_SWITCH  = "sg13_lv_pmos  w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
 INPUT_BOTTOM = "sg13_hv_pmos  w=8u    l=2u    ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 INPUT_TOP    = "sg13_hv_pmos  w=8u    l=0.5u  ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 DRAIN_SWITCH = "sg13_hv_pmos  w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.7u   pd=4.7u"
@@ -85,13 +85,13 @@ def netlist():
         "* Loads, hv NMOS composites",
         TITLE,
         "xlp_db   lpd_m  diop   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xlp_dt   diop   diop   lpd_m  VSS    sg13_hv_nmos  w=16u l=4u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
+        "xlp_dt   diop   diop   lpd_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
         "xlp_ob   lpo_m  diop   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xlp_ot   AOUTP  diop   lpo_m  VSS    sg13_hv_nmos  w=16u l=4u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
+        "xlp_ot   AOUTP  diop   lpo_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
         "xln_db   lnd_m  dion   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xln_dt   dion   dion   lnd_m  VSS    sg13_hv_nmos  w=16u l=4u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
+        "xln_dt   dion   dion   lnd_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
         "xln_ob   lno_m  dion   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xln_ot   AOUTN  dion   lno_m  VSS    sg13_hv_nmos  w=16u l=4u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
+        "xln_ot   AOUTN  dion   lno_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
         "",
         *inverters(),
         "",
