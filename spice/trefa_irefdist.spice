@@ -12,10 +12,10 @@
 * and a thin-oxide composite of trefa_bias's form passes 13% more current
 * there. The PMOS devices are written as 1 um fingers so that the legs can
 * be drawn in common centroid.
-xref_b  ref_m  IREF  VSS    VSS  sg13_hv_nmos  w=4u   l=8u  ng=2  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xref_t  IREF   IREF  ref_m  VSS  sg13_hv_nmos  w=16u  l=2u  ng=4  as=2.7p  ad=2.7p  ps=21u   pd=21u
-xsk_b   sk_m   IREF  VSS    VSS  sg13_hv_nmos  w=4u   l=8u  ng=2  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u
-xsk_t   pg     IREF  sk_m   VSS  sg13_hv_nmos  w=16u  l=2u  ng=4  as=2.7p  ad=2.7p  ps=21u   pd=21u
+xref_b  ref_m  IREF  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=4  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xref_t  IREF   IREF  ref_m  VSS  sg13_hv_nmos  w=16u  l=4u   ng=4  as=2.7p  ad=2.7p  ps=21u  pd=21u
+xsk_b   sk_m   IREF  VSS    VSS  sg13_hv_nmos  w=8u   l=32u  ng=4  as=2.7p  ad=2.7p  ps=17u  pd=17u
+xsk_t   pg     IREF  sk_m   VSS  sg13_hv_nmos  w=16u  l=4u   ng=4  as=2.7p  ad=2.7p  ps=21u  pd=21u
 
 * Composite legs keep their current within a fraction of a percent while the
 * load moves from a channel's IREF diode to the buffer's IBM diode.
