@@ -45,6 +45,10 @@ let error_n_mid = v(aoutn) - v(n0)
 set error_p_mid = $&error_p_mid
 set error_n_mid = $&error_n_mid
 
+* Supply current of the buffer at rest, bias master and tails
+let buffer_na = i(vbuf)*1e9
+echo "buffer_na = $&buffer_na"
+
 alterparam lp0=0.05
 alterparam ln0=0.05
 reset

@@ -35,7 +35,6 @@ save aoutp aoutn p1 n1
 tran 0.1u 90u
 let sample = (aoutp - aoutn) - (p1 - n1)
 meas tran stepped find sample at=87.5u
-set stepped = $&stepped
 
 alterparam lp0=0
 alterparam ln0=0
@@ -43,12 +42,12 @@ reset
 tran 0.1u 90u
 let sample = (aoutp - aoutn) - (p1 - n1)
 meas tran rest find sample at=87.5u
-set rest = $&rest
 
 * ============================================================================
 * Pull in dB of the previous channel's 95 mV
 * ============================================================================
-let pull_uv = ($stepped - $rest)*1e6
+* Both samples are read from their own plots, at full precision.
+let pull_uv = (tran1.stepped - tran2.rest)*1e6
 let pull_db = 20*log10(abs(pull_uv)/95000)
 echo "pull_uv = $&pull_uv"
 echo "pull_db = $&pull_db"

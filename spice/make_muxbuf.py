@@ -11,7 +11,10 @@ CHANNELS = 10
 RULE = "* " + "-" * 76
 TITLE = "* " + "=" * 76
 
-# Device lines, aligned as in the hand-written blocks
+# Device lines, aligned as in the hand-written blocks. The tail switches are
+# thin oxide so that their leakage holds each parked common source near the
+# tail, which the operating point needs at slow_cold; 2 um keeps the drift
+# that it drives at fast_hot small.
 TAIL_SWITCH  = "sg13_lv_pmos  w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
 INPUT_BOTTOM = "sg13_hv_pmos  w=8u    l=2u    ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 INPUT_TOP    = "sg13_hv_pmos  w=8u    l=0.5u  ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
@@ -26,17 +29,31 @@ def row(*words):
 
 
 def inverters():
-    lines = [TITLE, "* Select inverters", TITLE]
+    lines = [TITLE, "* Select inverters", TITLE,
+             "* Thick oxide, because a thin-oxide NMOS of this size leaks about 4 nA at",
+             "* fast_hot."]
     for k in range(CHANNELS):
         lines.append(row(f"xsn{k}", f"selb{k}", f"SEL{k}", "VSS", "VSS", INVERTER_N))
         lines.append(row(f"xsp{k}", f"selb{k}", f"SEL{k}", "VDD", "VDD", INVERTER_P))
     return lines
 
 
+PAIR_NOTE = [
+    "* Each pair reaches the tail through its own switch and the shared nodes",
+    "* through two hv switches, whose gates SELB pulls to VSS, so the selected",
+    "* pair's drain switches also serve as its cascodes. A deselected pair is cut",
+    "* at both ends and keeps the levels it last held, so it takes little charge",
+    "* from its channel when it is selected again. The input wells sit on VDD,",
+    "* because a well on the common source couples its move into the channel.",
+]
+
+
 def stages(side, output):
     """Ten input pairs of one buffer; side is p or n, output AOUTP or AOUTN."""
     upper = side.upper()
     lines = [TITLE, f"* Input pairs, {output}", TITLE]
+    if side == "p":
+        lines += PAIR_NOTE + [""]
     for k in range(CHANNELS):
         source, drain_a, drain_b = f"s{side}{k}", f"a{side}{k}", f"b{side}{k}"
         lines += [
@@ -68,30 +85,34 @@ def netlist():
         TITLE,
         "* Bias",
         TITLE,
+        "* hv NMOS composites, as in trefa_irefdist, because a thin-oxide composite",
+        "* passes 13% more current with its drain 0.7 V above the diode.",
         "xib_b    ibm_m  IBM    VSS    VSS    sg13_hv_nmos  w=4u   l=8u  ng=2  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
         "xib_t    IBM    IBM    ibm_m  VSS    sg13_hv_nmos  w=16u  l=2u  ng=4  as=2.7p  ad=2.7p  ps=21u   pd=21u",
         "xis_b    is_m   IBM    VSS    VSS    sg13_hv_nmos  w=4u   l=8u  ng=2  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
         "xis_t    ibt    IBM    is_m   VSS    sg13_hv_nmos  w=16u  l=2u  ng=4  as=2.7p  ad=2.7p  ps=21u   pd=21u",
-        "xim_b    im_m   ibt    VDD    VDD    sg13_lv_pmos  w=2u  l=8u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u",
-        "xim_t    ibt    ibt    im_m   VDD    sg13_lv_pmos  w=2u  l=1u   ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u",
+        "xim_b    im_m   ibt    VDD    VDD    sg13_lv_pmos  w=2u   l=8u  ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u",
+        "xim_t    ibt    ibt    im_m   VDD    sg13_lv_pmos  w=2u   l=1u  ng=2  as=0.7p  ad=0.7p  ps=4.7u  pd=4.7u",
         "",
         "* Tails, twice the master each",
-        "xtp_b    tp_m   ibt    VDD    VDD    sg13_lv_pmos  w=4u  l=8u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
-        "xtp_t    tailp  ibt    tp_m   VDD    sg13_lv_pmos  w=4u  l=1u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
-        "xtn_b    tn_m   ibt    VDD    VDD    sg13_lv_pmos  w=4u  l=8u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
-        "xtn_t    tailn  ibt    tn_m   VDD    sg13_lv_pmos  w=4u  l=1u   ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
+        "xtp_b    tp_m   ibt    VDD    VDD    sg13_lv_pmos  w=4u   l=8u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
+        "xtp_t    tailp  ibt    tp_m   VDD    sg13_lv_pmos  w=4u   l=1u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
+        "xtn_b    tn_m   ibt    VDD    VDD    sg13_lv_pmos  w=4u   l=8u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
+        "xtn_t    tailn  ibt    tn_m   VDD    sg13_lv_pmos  w=4u   l=1u  ng=4  as=1.4p  ad=1.4p  ps=8.7u  pd=8.7u",
         "",
         TITLE,
         "* Loads, hv NMOS composites",
         TITLE,
-        "xlp_db   lpd_m  diop   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xlp_dt   diop   diop   lpd_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
-        "xlp_ob   lpo_m  diop   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xlp_ot   AOUTP  diop   lpo_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
-        "xln_db   lnd_m  dion   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xln_dt   dion   dion   lnd_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
-        "xln_ob   lno_m  dion   VSS    VSS    sg13_hv_nmos  w=2u  l=8u   as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
-        "xln_ot   AOUTN  dion   lno_m  VSS    sg13_hv_nmos  w=32u l=8u   as=5.4p   ad=5.4p   ps=33u   pd=33u",
+        "* The long tops hold the output leg's current to the diode's within a few",
+        "* parts in 10^4 while the output sits up to 0.3 V above the diode.",
+        "xlp_db   lpd_m  diop   VSS    VSS    sg13_hv_nmos  w=2u   l=8u  as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
+        "xlp_dt   diop   diop   lpd_m  VSS    sg13_hv_nmos  w=32u  l=8u  ng=4  as=5.4p  ad=5.4p  ps=33u  pd=33u",
+        "xlp_ob   lpo_m  diop   VSS    VSS    sg13_hv_nmos  w=2u   l=8u  as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
+        "xlp_ot   AOUTP  diop   lpo_m  VSS    sg13_hv_nmos  w=32u  l=8u  ng=4  as=5.4p  ad=5.4p  ps=33u  pd=33u",
+        "xln_db   lnd_m  dion   VSS    VSS    sg13_hv_nmos  w=2u   l=8u  as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
+        "xln_dt   dion   dion   lnd_m  VSS    sg13_hv_nmos  w=32u  l=8u  ng=4  as=5.4p  ad=5.4p  ps=33u  pd=33u",
+        "xln_ob   lno_m  dion   VSS    VSS    sg13_hv_nmos  w=2u   l=8u  as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u",
+        "xln_ot   AOUTN  dion   lno_m  VSS    sg13_hv_nmos  w=32u  l=8u  ng=4  as=5.4p  ad=5.4p  ps=33u  pd=33u",
         "",
         *inverters(),
         "",
