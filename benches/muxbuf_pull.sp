@@ -46,9 +46,10 @@ meas tran rest find sample at=87.5u
 * ============================================================================
 * Pull in dB of the previous channel's 95 mV
 * ============================================================================
-* Both samples are read from their own plots, at full precision.
+* Both samples are read from their own plots. The two samples agree to about
+* 1 nV, so that floor is added to keep an exact cancellation finite.
 let pull_uv = (tran1.stepped - tran2.rest)*1e6
-let pull_db = 20*log10(abs(pull_uv)/95000)
+let pull_db = 20*log10((abs(pull_uv) + 0.001)/95000)
 echo "pull_uv = $&pull_uv"
 echo "pull_db = $&pull_db"
 .endc
