@@ -16,9 +16,8 @@ vdd   vdd  0  {vdd}
 
 * Slots of 100 us: channels 3, 1, 2, 0 twice. Each move is a 0.25 V step
 * that lands on the lowest or the highest channel output. The first round
-* finds each pair parked at the leakage balance of the operating point,
-* which a scanned pair never reaches, so the rows take the second round and
-* the first is printed beside it.
+* finds each pair parked at the leakage balance of the operating point, as
+* the first frame after a reset does, and is judged on its own.
 vs0   s0   0  pwl(0 0 300u 0 300.005u {vdd} 400u {vdd} 400.005u 0 700u 0 700.005u {vdd})
 vs1   s1   0  pwl(0 0 100u 0 100.005u {vdd} 200u {vdd} 200.005u 0 500u 0 500.005u {vdd}
 +               600u {vdd} 600.005u 0)

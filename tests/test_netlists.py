@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 LEAF_CELLS = ["trefa_ota", "trefa_cmfb", "trefa_caps", "trefa_pseudores", "trefa_bias"]
+ARRAY_CELLS = ["trefa_irefdist", "trefa_muxbuf"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "isolbox"}
 MOS = {name for name in KIT_DEVICES if name not in ("cap_cmim", "isolbox")}
 JUNCTION_KEYS = ("as", "ad", "ps", "pd")
@@ -51,16 +52,17 @@ def element_kinds(path):
 # ============================================================================
 # Generated capacitor banks
 # ============================================================================
-def test_caps_match_generator(tmp_path):
-    target = tmp_path / "trefa_caps.spice"
-    subprocess.run([sys.executable, str(SPICE / "make_caps.py"), str(target)], check=True)
-    assert target.read_text() == (SPICE / "trefa_caps.spice").read_text()
+@pytest.mark.parametrize("cell, script", [("trefa_caps", "make_caps.py"), ("trefa_muxbuf", "make_muxbuf.py")])
+def test_cell_matches_generator(tmp_path, cell, script):
+    target = tmp_path / f"{cell}.spice"
+    subprocess.run([sys.executable, str(SPICE / script), str(target)], check=True)
+    assert target.read_text() == (SPICE / f"{cell}.spice").read_text()
 
 
 # ============================================================================
 # Leaf blocks
 # ============================================================================
-@pytest.mark.parametrize("cell", LEAF_CELLS)
+@pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS)
 def test_cell_uses_kit_devices_only(cell):
     path = SPICE / f"{cell}.spice"
     assert path.exists(), f"{path} is missing"
@@ -69,7 +71,7 @@ def test_cell_uses_kit_devices_only(cell):
     assert models <= KIT_DEVICES, f"{cell} uses {sorted(models - KIT_DEVICES)}"
 
 
-@pytest.mark.parametrize("cell", LEAF_CELLS)
+@pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS)
 def test_cell_has_no_ideal_elements(cell):
     path = SPICE / f"{cell}.spice"
     kinds = element_kinds(path) - {"x", "c"}
@@ -79,7 +81,7 @@ def test_cell_has_no_ideal_elements(cell):
             assert line.lower().startswith("cw_"), f"{cell}: '{line}' is an ideal capacitor but no named wire load"
 
 
-@pytest.mark.parametrize("cell", LEAF_CELLS)
+@pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS)
 def test_every_mos_has_junctions(cell):
     for name, plain, params in instances(SPICE / f"{cell}.spice"):
         if plain[-1] in MOS:
@@ -108,7 +110,7 @@ def check_well_junction(name, plain, params):
         assert microns(params[key]) > 2.1, f"{name}: {key}={params[key]} is below the model's 2.1 um"
 
 
-@pytest.mark.parametrize("cell", LEAF_CELLS + ["trefa_channel"])
+@pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS + ["trefa_channel", "trefa_array"])
 def test_well_junctions_are_tied(cell):
     for entry in well_junctions(SPICE / f"{cell}.spice"):
         check_well_junction(*entry)
@@ -118,7 +120,7 @@ def test_channel_has_well_junctions():
     assert well_junctions(SPICE / "trefa_channel.spice"), "trefa_channel holds no well junction"
 
 
-@pytest.mark.parametrize("cell", LEAF_CELLS + ["trefa_channel"])
+@pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS + ["trefa_channel", "trefa_array"])
 def test_no_multiplier_on_own_subcircuits(cell):
     for name, plain, params in instances(SPICE / f"{cell}.spice"):
         if plain[-1] not in KIT_DEVICES:
@@ -132,6 +134,19 @@ def test_channel_wires_each_leaf_once():
     used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice") if plain[-1] != "isolbox"]
     assert sorted(used) == sorted(LEAF_CELLS)
     assert element_kinds(SPICE / "trefa_channel.spice") == {"x", "c"}
+
+
+def test_array_wires_ten_channels_and_one_of_each_block():
+    used = sorted(plain[-1] for _, plain, _ in instances(SPICE / "trefa_array.spice"))
+    assert used == sorted(["trefa_channel"] * 10 + ARRAY_CELLS + ["trefa_scan"])
+    assert element_kinds(SPICE / "trefa_array.spice") == {"x", "c"}
+
+
+def test_array_channels_share_the_reference():
+    channels = [plain for _, plain, _ in instances(SPICE / "trefa_array.spice") if plain[-1] == "trefa_channel"]
+    assert [plain[0] for plain in channels] == [f"IN{k}" for k in range(10)]
+    assert {plain[1] for plain in channels} == {"REF"}
+    assert len({plain[2] for plain in channels}) == 10, "two channels share an output"
 
 
 # ============================================================================
