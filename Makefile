@@ -127,7 +127,7 @@ unit:
 # its rows are simulated on every drawn block.
 BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
 
-signoff: pending layout
+signoff: pending layout build/scan/trefa_scan.spice
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
@@ -199,3 +199,40 @@ settle-edges: layout
 	    --samples 0 -j 3 --out build/settle_edges
 	$(SIGNOFF) sim $(CONFIG) settle_pulse --corner tt,slow_cold,fast_hot --at hpsel=1 \
 	    --samples 0 -j 3 --out build/settle_edges_11
+
+# ============================================================================
+# Scan controller of the array
+# ============================================================================
+YOSYS         ?= yosys
+ARRAY_CONFIG  := signoff/trefa_array.toml
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SCAN_NETLIST  := build/scan/trefa_scan.spice
+SCAN_PORTS    := CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 CH0 CH1 CH2 CH3 SAMPLE
+SCAN_MODEL    := model/trefa_channel.sv
+
+.PHONY: scan-netlist scan-bench scan-reset scan-gates
+
+scan-netlist: $(SCAN_NETLIST)
+
+build/scan/trefa_scan.v: logic/trefa_scan.sv logic/synth.tcl
+	mkdir -p build/scan
+	$(YOSYS) -q -l build/scan/synth.log -c logic/synth.tcl
+
+$(SCAN_NETLIST): build/scan/trefa_scan.v logic/gates_to_spice.py
+	$(PYTHON) logic/gates_to_spice.py $< $(STDCELL_SPICE) $@ --ports "$(SCAN_PORTS)"
+
+# The Icarus benches print their figures and exit non-zero only when they
+# can't be built or run; their rows judge the figures.
+scan-bench: model-tools
+	mkdir -p build/scan_bench
+	$(IVERILOG) -g2012 -o build/scan_bench/scan.vvp $(SCAN_MODEL) logic/trefa_scan.sv logic/trefa_scan_tb.sv
+	$(VVP) -n build/scan_bench/scan.vvp +params=$(MODEL_KNOWN) +noise=0
+
+scan-reset: model-tools
+	mkdir -p build/scan_reset
+	$(IVERILOG) -g2012 -o build/scan_reset/reset.vvp logic/trefa_scan.sv logic/trefa_scan_reset_tb.sv
+	$(VVP) -n build/scan_reset/reset.vvp
+
+# The gate netlist as transistors at the three corners
+scan-gates: $(SCAN_NETLIST)
+	$(SIGNOFF) sim $(ARRAY_CONFIG) scan_gates --corner tt,slow_cold,fast_hot -j 2 --out build/logic

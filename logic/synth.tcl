@@ -1,0 +1,21 @@
+# ----------------------------------------------------------------------------
+# synth.tcl   Maps trefa_scan to the sg13g2 standard cells
+# ----------------------------------------------------------------------------
+
+yosys -import
+
+set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+read_verilog -sv logic/trefa_scan.sv
+hierarchy -check -top trefa_scan
+synth -top trefa_scan -flatten
+
+# Cell mapping
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+splitnets -ports
+opt_clean -purge
+
+tee -o build/scan/stat.txt stat -liberty $liberty
+write_verilog -noattr -noexpr build/scan/trefa_scan.v
