@@ -13,6 +13,10 @@ vrst   rst_src  0  pwl(0 0 30u 0 30.005u {vdd})
 rclk   clk_src  CLK    10k
 rrst   rst_src  RST_N  10k
 
+* Wire from the array's pin to the controller's clock buffer, about 500 um
+* at 0.1 fF/um
+cw_clk  CLK    0  50f
+
 xscan  CLK  RST_N  SEL0  SEL1  SEL2  SEL3  SEL4  SEL5  SEL6  SEL7  SEL8  SEL9
 +      CH0  CH1  CH2  CH3  SAMPLE  vdd  0  trefa_scan
 
@@ -41,9 +45,10 @@ set num_threads=1
 save vdd#branch v(vdd) v(SAMPLE) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6)
 + v(SEL7) v(SEL8) v(SEL9) v(CH0) v(CH1) v(CH2) v(CH3)
 
-* Second-order gear stops on a clock edge every few hundred microseconds in
-* the kit's flip-flops ("timestep too small" at CLK), at any gmin, abstol or
-* source impedance tried. First-order steps no longer than 0.1 us get through.
+* Second-order steps stop the run on a clock edge ("timestep too small") at
+* tt or slow_cold, at every gmin, abstol and source impedance tried. First-
+* order steps no longer than 0.1 us get through tt and fast_hot, and still
+* stop on an edge at slow_cold.
 option maxord=1
 tran 0.1u 610u
 rusage time
@@ -105,7 +110,8 @@ while index < points
       end
     end
   end
-  * Every rise of a select, glitches included
+  * Every rise of a select, glitches included. SEL moves ten times in the
+  * frame and the slot and once more at 600 us, as the next slot starts.
   let rising = (s0[index] gt half)*(s0[last] le half) + (s1[index] gt half)*(s1[last] le half)
   let rising = rising + (s2[index] gt half)*(s2[last] le half) + (s3[index] gt half)*(s3[last] le half)
   let rising = rising + (s4[index] gt half)*(s4[last] le half) + (s5[index] gt half)*(s5[last] le half)
