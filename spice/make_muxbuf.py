@@ -11,11 +11,7 @@ CHANNELS = 10
 RULE = "* " + "-" * 76
 TITLE = "* " + "=" * 76
 
-# Device lines, aligned as in the hand-written blocks. The tail switches are
-# thin oxide so that their leakage holds each parked common source near the
-# tail, which the operating point needs at slow_cold; 2 um keeps the drift
-# that it drives at fast_hot small.
-TAIL_SWITCH  = "sg13_lv_pmos  w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.7u   pd=2.7u"
+# Device lines, aligned as in the hand-written blocks
 INPUT_BOTTOM = "sg13_hv_pmos  w=8u    l=2u    ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 INPUT_TOP    = "sg13_hv_pmos  w=8u    l=0.5u  ng=2  as=1.4p   ad=1.4p   ps=10u    pd=10u"
 DRAIN_SWITCH = "sg13_hv_pmos  w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.7u   pd=4.7u"
@@ -39,12 +35,15 @@ def inverters():
 
 
 PAIR_NOTE = [
-    "* Each pair reaches the tail through its own switch and the shared nodes",
-    "* through two hv switches, whose gates SELB pulls to VSS, so the selected",
-    "* pair's drain switches also serve as its cascodes. A deselected pair is cut",
-    "* at both ends and keeps the levels it last held, so it takes little charge",
-    "* from its channel when it is selected again. The input wells sit on VDD,",
-    "* because a well on the common source couples its move into the channel.",
+    "* Every pair sits on the shared tail and reaches the shared nodes through",
+    "* two hv switches, whose gates SELB pulls to VSS, so the selected pair's",
+    "* drain switches also serve as its cascodes. A deselected pair carries no",
+    "* current, because its drains are cut, and its common source stays on the",
+    "* tail. It gets no tail switch. A floating common source is lifted by each",
+    "* output step through the gates on the output and then leaks back for",
+    "* hundreds of microseconds, and the output follows it.",
+    "* The input wells sit on VDD, because a well on the common source couples",
+    "* its move into the channel.",
 ]
 
 
@@ -55,13 +54,12 @@ def stages(side, output):
     if side == "p":
         lines += PAIR_NOTE + [""]
     for k in range(CHANNELS):
-        source, drain_a, drain_b = f"s{side}{k}", f"a{side}{k}", f"b{side}{k}"
+        tail, drain_a, drain_b = f"tail{side}", f"a{side}{k}", f"b{side}{k}"
         lines += [
             f"* Channel {k}",
-            row(f"xt{side}{k}", source, f"selb{k}", f"tail{side}", "VDD", TAIL_SWITCH),
-            row(f"xa{side}{k}_b", f"ma{side}{k}", f"{upper}{k}", source, "VDD", INPUT_BOTTOM),
+            row(f"xa{side}{k}_b", f"ma{side}{k}", f"{upper}{k}", tail, "VDD", INPUT_BOTTOM),
             row(f"xa{side}{k}_t", drain_a, f"{upper}{k}", f"ma{side}{k}", "VDD", INPUT_TOP),
-            row(f"xb{side}{k}_b", f"mb{side}{k}", output, source, "VDD", INPUT_BOTTOM),
+            row(f"xb{side}{k}_b", f"mb{side}{k}", output, tail, "VDD", INPUT_BOTTOM),
             row(f"xb{side}{k}_t", drain_b, output, f"mb{side}{k}", "VDD", INPUT_TOP),
             row(f"xc{side}{k}", f"dio{side}", f"selb{k}", drain_a, "VDD", DRAIN_SWITCH),
             row(f"xd{side}{k}", output, f"selb{k}", drain_b, "VDD", DRAIN_SWITCH),
