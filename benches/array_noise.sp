@@ -1,0 +1,49 @@
+* trefa array_noise: channel 0's input-referred noise at the ADC driver
+.include "array_fixture.spice"
+
+* ============================================================================
+* Sources
+* ============================================================================
+* The controller is held in reset with CLK low, so SEL stays on channel 0.
+* The differential source floats on tref, so it drives channel 0 alone.
+vdd    vdd   0     {vdd}
+vrst   rstd  0     0
+vclk   clkd  0     0
+vref   tref  0     0
+vin    t0    tref  dc 0  ac 1
+vt1    t1    0     0
+vt2    t2    0     0
+vt3    t3    0     0
+vt4    t4    0     0
+vt5    t5    0     0
+vt6    t6    0     0
+vt7    t7    0     0
+vt8    t8    0     0
+vt9    t9    0     0
+
+.control
+set num_threads=1
+
+* ============================================================================
+* Operating point
+* ============================================================================
+* The array finds no DC operating point: gmin stepping, source stepping and
+* the transient fallback fail at the configuration's gmin of 1e-18 and even
+* at 1e-12, with nodesets or KLU too, though one channel alone converges. The operating point is
+* therefore the end of a 40 ms start from zero on a 100 us supply ramp, by
+* which the power-on fast settle has brought GP and GN to their outputs.
+optran 0 0 0 100u 40m 100u
+
+* ============================================================================
+* Integrated noise
+* ============================================================================
+noise v(aoutp, aoutn) vin dec 20 1 200 1
+setplot noise2
+let vn_in_uvrms = inoise_total*1e6
+let vn_out_uvrms = onoise_total*1e6
+echo "vn_in_uvrms = $&vn_in_uvrms"
+echo "vn_out_uvrms = $&vn_out_uvrms"
+echo "note: an estimate from .noise with SEL held on channel 0; ngspice has no periodic noise analysis for the clocked array"
+.endc
+
+.end
