@@ -25,16 +25,6 @@ vt9    t9    0     0
 set num_threads=1
 
 * ============================================================================
-* Operating point
-* ============================================================================
-* The array finds no DC operating point: gmin stepping, source stepping and
-* the transient fallback fail at the configuration's gmin of 1e-18 and even
-* at 1e-12, with nodesets or KLU too, though one channel alone converges. The operating point is
-* therefore the end of a 40 ms start from zero on a 100 us supply ramp, by
-* which the power-on fast settle has brought GP and GN to their outputs.
-optran 0 0 0 100u 40m 100u
-
-* ============================================================================
 * Integrated noise
 * ============================================================================
 noise v(aoutp, aoutn) vin dec 20 1 200 1

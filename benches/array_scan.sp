@@ -4,26 +4,23 @@
 * ============================================================================
 * Supply and electrode steps
 * ============================================================================
-* Every run starts from zero on a 100 us supply ramp and lets the power-on
-* fast settle finish before tup. Each electrode then steps against REF, by a
-* size of its own and with alternating signs, so that no two channels can be
-* mistaken for each other. The control section's times are tup later.
-.param tup = 40m
+* Each electrode steps against REF at 0.2 ms, by a size of its own and with
+* alternating signs, so that no two channels can be mistaken for each other.
 .param d0 =  0.30m  d1 = -0.38m  d2 =  0.46m  d3 = -0.54m  d4 =  0.62m
 .param d5 = -0.70m  d6 =  0.78m  d7 = -0.86m  d8 =  0.94m  d9 = -1.00m
 
-vdd    vdd   0     pwl(0 0  100u {vdd})
+vdd    vdd   0     {vdd}
 vref   tref  0     0
-vt0    t0    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d0})
-vt1    t1    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d1})
-vt2    t2    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d2})
-vt3    t3    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d3})
-vt4    t4    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d4})
-vt5    t5    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d5})
-vt6    t6    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d6})
-vt7    t7    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d7})
-vt8    t8    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d8})
-vt9    t9    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d9})
+vt0    t0    0     pwl(0 0  0.2m 0  0.201m {d0})
+vt1    t1    0     pwl(0 0  0.2m 0  0.201m {d1})
+vt2    t2    0     pwl(0 0  0.2m 0  0.201m {d2})
+vt3    t3    0     pwl(0 0  0.2m 0  0.201m {d3})
+vt4    t4    0     pwl(0 0  0.2m 0  0.201m {d4})
+vt5    t5    0     pwl(0 0  0.2m 0  0.201m {d5})
+vt6    t6    0     pwl(0 0  0.2m 0  0.201m {d6})
+vt7    t7    0     pwl(0 0  0.2m 0  0.201m {d7})
+vt8    t8    0     pwl(0 0  0.2m 0  0.201m {d8})
+vt9    t9    0     pwl(0 0  0.2m 0  0.201m {d9})
 
 * ============================================================================
 * Reset and clock
@@ -32,8 +29,8 @@ vt9    t9    0     pwl(0 0  {tup+0.2m} 0  {tup+0.201m} {d9})
 * is clocked only over the scanned frame and one more slot, because every
 * clock edge costs the transient tens of timepoints. RST_N is released half a
 * period before the first rising edge.
-vrst   rstd  0     pwl(0 0  {tup+2.3m} 0  {tup+2.300005m} {vdd})
-vclk   clkd  0     pulse(0 {vdd} {tup+2.30625m} 5n 5n 6.245u 12.5u)
+vrst   rstd  0     pwl(0 0  2.3m 0  2.300005m {vdd})
+vclk   clkd  0     pulse(0 {vdd} 2.30625m 5n 5n 6.245u 12.5u)
 
 .control
 set num_threads=1
@@ -45,26 +42,21 @@ save vdd vdd#branch sample ch0 ch1 ch2 ch3 aoutp aoutn tref
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
 
 * ============================================================================
-* Start
+* Integration
 * ============================================================================
-* The array finds no DC operating point: gmin stepping, source stepping and
-* the transient fallback fail at the configuration's gmin of 1e-18 and even
-* at 1e-12, with nodesets or KLU too, though one channel alone converges.
-* Each run therefore starts from zero (uic) and waits 40 ms, by which the
-* power-on fast settle has brought GP and GN to their outputs. Second-order
-* gear stops at 'timestep too small' on the first clock edge, so every run
-* integrates at first order, as the settle benches do. A reset drops the
-* option, so it is set again before each run.
+* Second-order gear stops at 'timestep too small' on the first clock edge,
+* so every run integrates at first order, as the settle benches do. A reset
+* drops the option, so it is set again before each run.
 option maxord=1
 
 * ============================================================================
 * Every electrode stepped
 * ============================================================================
-tran 1u 42.9m 0 50u uic
+tran 1u 2.9m 0 10u
 
 * Power over the scanned frame, the reference current included
-meas tran supply_a avg vdd#branch from=42.3m to=42.8m
-meas tran supply_v avg v(vdd) from=42.3m to=42.8m
+meas tran supply_a avg vdd#branch from=2.3m to=2.8m
+meas tran supply_v avg v(vdd) from=2.3m to=2.8m
 let power_nw = -supply_a*supply_v*1e9
 echo "power_nw = $&power_nw"
 
@@ -101,7 +93,7 @@ alterparam d8 = 0
 alterparam d9 = 0
 reset
 option maxord=1
-tran 1u 42.9m 0 50u uic
+tran 1u 2.9m 0 10u
 
 let supply = v(vdd)
 let strobe = v(sample)
@@ -128,7 +120,7 @@ wrdata scan_alone.txt supply strobe line0 line1 line2 line3 vout drive0 drive1 d
 alterparam d0 = 0
 reset
 option maxord=1
-tran 1u 42.9m 0 50u uic
+tran 1u 2.9m 0 10u
 
 let supply = v(vdd)
 let strobe = v(sample)

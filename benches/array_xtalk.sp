@@ -26,16 +26,6 @@ save xarr.outp0 xarr.outn0 xarr.outp1 xarr.outn1 xarr.outp2 xarr.outn2 xarr.outp
 save xarr.outp5 xarr.outn5 xarr.outp6 xarr.outn6 xarr.outp7 xarr.outn7 xarr.outp8 xarr.outn8 xarr.outp9 xarr.outn9
 
 * ============================================================================
-* Operating point
-* ============================================================================
-* The array finds no DC operating point: gmin stepping, source stepping and
-* the transient fallback fail at the configuration's gmin of 1e-18 and even
-* at 1e-12, with nodesets or KLU too, though one channel alone converges. The operating point is
-* therefore the end of a 40 ms start from zero on a 100 us supply ramp, by
-* which the power-on fast settle has brought GP and GN to their outputs.
-optran 0 0 0 100u 40m 100u
-
-* ============================================================================
 * Channel 0 driven alone
 * ============================================================================
 * Points 0, 4 and 19 of the 10 Hz steps are 10, 50 and 200 Hz.
