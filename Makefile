@@ -132,7 +132,7 @@ unit:
 # its rows are simulated on every drawn block.
 BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
 
-signoff: pending layout build/scan/trefa_scan.spice
+signoff: pending layout $(SCAN_NETLIST) scan-cosim
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
@@ -215,7 +215,7 @@ SCAN_NETLIST  := build/scan/trefa_scan.spice
 SCAN_PORTS    := CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 CH0 CH1 CH2 CH3 SAMPLE
 SCAN_MODEL    := model/trefa_channel.sv
 
-.PHONY: scan-netlist scan-bench scan-reset scan-gates
+.PHONY: scan-netlist scan-cosim scan-bench scan-reset scan-gates
 
 scan-netlist: $(SCAN_NETLIST)
 
@@ -225,6 +225,23 @@ build/scan/trefa_scan.v: logic/trefa_scan.sv logic/synth.tcl
 
 $(SCAN_NETLIST): build/scan/trefa_scan.v logic/gates_to_spice.py
 	$(PYTHON) logic/gates_to_spice.py $< $(STDCELL_SPICE) $@ --ports "$(SCAN_PORTS)"
+
+# The array benches run the controller's core in Icarus through d_cosim and
+# keep the output buffers as transistors (design review DR-17).
+STDCELL_V     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SCAN_COSIM    := build/scan/trefa_scan_cosim.spice
+SCAN_CORE_VVP := $(CURDIR)/build/scan/trefa_scan_core.vvp
+# The outputs that are high under reset: SEL picks channel 0
+SCAN_RESET_HIGH := SEL0
+
+scan-cosim: $(SCAN_COSIM) $(SCAN_CORE_VVP)
+
+$(SCAN_COSIM) build/scan/trefa_scan_core.v &: build/scan/trefa_scan.v logic/split_core.py logic/gates_to_spice.py Makefile
+	$(PYTHON) logic/split_core.py $< $(STDCELL_SPICE) build/scan/trefa_scan_core.v $(SCAN_COSIM) \
+	    $(SCAN_CORE_VVP) --ports "$(SCAN_PORTS)" --high "$(SCAN_RESET_HIGH)"
+
+$(SCAN_CORE_VVP): build/scan/trefa_scan_core.v
+	$(IVERILOG) -g2012 -s trefa_scan_core -o $@ $< $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 
 # The Icarus benches print their figures and exit non-zero only when they
 # can't be built or run; their rows judge the figures.

@@ -1,14 +1,15 @@
 * ----------------------------------------------------------------------------
 * array_fixture.spice   Electrodes, array and loads shared by the array benches
 * ----------------------------------------------------------------------------
-* The including deck drives t0 to t9, tref, clkd, rstd and vdd.
+* The including deck drives t0 to t9, tref, clkd, rstd, sset and vdd, and includes
+* the controller's netlist: its gates as transistors for the operating point,
+* or its core in Icarus for a clocked transient (design review DR-17).
 
 .include "leaves.spice"
 .include "../spice/trefa_irefdist.spice"
 .include "../spice/trefa_muxbuf.spice"
 .include "../spice/trefa_channel.spice"
 .include "../spice/trefa_array.spice"
-.include "../build/scan/trefa_scan.spice"
 
 * ============================================================================
 * Electrodes, Randles model
@@ -55,7 +56,7 @@ cpr    eref  ref   205n
 iref   vdd   iref    20n
 rhs0   hsel0  0      10k
 rhs1   hsel1  0      10k
-rset   settle 0      10k
+rset   sset  settle  10k
 rclk   clkd  clk     10k
 rrst   rstd  rst_n   10k
 

@@ -15,11 +15,12 @@ COLUMNS      = ("time", "supply", "strobe") + LINES + ("vout",) + DRIVES
 LOGIC_LOW    = 0.2
 LOGIC_HIGH   = 0.8
 STEP_SHARE   = 1e-3
-TIME_MATCH_S = 1e-6
 
-STEPPED = "scan_stepped.txt"
-ALONE   = "scan_alone.txt"
-QUIET   = "scan_quiet.txt"
+RECORD       = "scan_record.txt"
+
+# The bench scans three frames with the clock stopped between them; a gap
+# between two rises of SAMPLE longer than this parts them.
+BURST_GAP_S  = 200e-6
 
 
 class SampleError(Exception):
@@ -103,82 +104,128 @@ def samples(columns, source="the record"):
     if not found:
         raise SampleError(f"{source} holds no rising edge of SAMPLE")
 
-    # Scan order
-    channels = [sample["channel"] for sample in found]
-    if channels[0] != 0:
-        raise SampleError(f"{source}: the first sample reads CH {channels[0]}, not 0")
-    for position, (previous, current) in enumerate(zip(channels, channels[1:]), 2):
-        if current != (previous + 1) % CHANNELS:
-            raise SampleError(f"{source}: sample {position} reads CH {current} after {previous}, out of scan order")
-    missing = sorted(set(range(CHANNELS)) - set(channels))
-    if missing:
-        raise SampleError(f"{source}: channel {', '.join(map(str, missing))} has no sample")
     return found
 
 
-def paired(run, quiet, run_name, quiet_name):
-    """Samples of a run beside the quiet run's samples of the same slots."""
-    if len(run) != len(quiet):
-        raise SampleError(f"{run_name} holds {len(run)} samples and {quiet_name} {len(quiet)}")
-    for sample, base in zip(run, quiet):
-        if sample["channel"] != base["channel"] or abs(sample["time"] - base["time"]) > TIME_MATCH_S:
-            raise SampleError(f"the sample at {sample['time'] * 1e3:.5f} ms of {run_name} has no match in {quiet_name}")
-    return list(zip(run, quiet))
+def bursts(found, source="the record"):
+    """The samples cut into the scanned frames, each in scan order and
+    holding every channel. Only the first starts from reset, on channel 0."""
+    groups = [[found[0]]]
+    for sample in found[1:]:
+        if sample["time"] - groups[-1][-1]["time"] > BURST_GAP_S:
+            groups.append([])
+        groups[-1].append(sample)
+
+    for number, group in enumerate(groups, 1):
+        channels = [sample["channel"] for sample in group]
+        if number == 1 and channels[0] != 0:
+            raise SampleError(f"{source}: the first sample reads CH {channels[0]}, not 0")
+        for previous, current, sample in zip(channels, channels[1:], group[1:]):
+            if current != (previous + 1) % CHANNELS:
+                raise SampleError(f"{source}: the sample at {sample['time'] * 1e3:.5f} ms reads CH {current} "
+                                  f"after {previous}, out of scan order")
+        missing = sorted(set(range(CHANNELS)) - set(channels))
+        if missing:
+            raise SampleError(f"{source}: channel {', '.join(map(str, missing))} has no sample in frame {number}")
+    return groups
+
+
+def stepped_channels(group, largest):
+    """Channels whose electrode is away from its rest over the whole frame."""
+    result = []
+    for channel in range(CHANNELS):
+        levels = [abs(sample["drives"][channel]) for sample in group]
+        if min(levels) > STEP_SHARE * largest:
+            result.append(channel)
+        elif max(levels) > STEP_SHARE * largest:
+            raise SampleError(f"channel {channel}'s electrode steps inside the frame from "
+                              f"{group[0]['time'] * 1e3:.4f} ms")
+    return result
+
+
+def phases(groups, source="the record"):
+    """The quiet frame, the frame with one channel stepped alone and the frame
+    with every channel stepped, in that order."""
+    if len(groups) != 3:
+        raise SampleError(f"{source} holds {len(groups)} scanned frames, not 3 (quiet, one alone, every channel)")
+    largest = max(abs(value) for group in groups for sample in group for value in sample["drives"])
+    if largest == 0:
+        raise SampleError(f"no electrode is stepped in {source}")
+    quiet, alone, stepped = groups
+    if stepped_channels(quiet, largest):
+        raise SampleError(f"{source}: the first frame is not quiet")
+    single = stepped_channels(alone, largest)
+    if len(single) != 1:
+        raise SampleError(f"{source}: the second frame steps channels {', '.join(map(str, single)) or 'none'}, "
+                          f"not one alone")
+    if stepped_channels(stepped, largest) != list(range(CHANNELS)):
+        raise SampleError(f"{source}: the third frame does not step every channel")
+    return quiet, alone, stepped, single[0]
+
+
+def means(group):
+    """Mean output and drives of each channel's samples in a frame."""
+    result = {}
+    for channel in range(CHANNELS):
+        own = [sample for sample in group if sample["channel"] == channel]
+        result[channel] = (sum(sample["vout"] for sample in own) / len(own),
+                           [sum(sample["drives"][k] for sample in own) / len(own) for k in range(CHANNELS)])
+    return result
 
 
 # ============================================================================
 # Figures
 # ============================================================================
-def gains(stepped, quiet):
-    """Gain of every channel from each of its samples, over its own step."""
+def gains(quiet, alone, stepped, aggressor):
+    """Gain of every channel from each of its samples in the first frame
+    scanned after its step, over that step. The level it is taken from is the
+    channel's mean in the frame before, where its electrode was at rest."""
     result = {}
-    for sample, base in paired(stepped, quiet, STEPPED, QUIET):
-        channel = sample["channel"]
-        step = sample["drives"][channel] - base["drives"][channel]
-        if step == 0:
-            raise SampleError(f"channel {channel} is not stepped")
-        gain = (sample["vout"] - base["vout"]) / step
-        if gain <= 0:
-            raise SampleError(f"channel {channel} has a gain of {gain:.4g}: its sample moved against its step")
-        result.setdefault(channel, []).append(20 * math.log10(gain))
+    frames = ((alone, quiet, [aggressor]),
+              (stepped, alone, [k for k in range(CHANNELS) if k != aggressor]))
+    for group, before, channels in frames:
+        base = means(before)
+        for sample in group:
+            channel = sample["channel"]
+            if channel not in channels:
+                continue
+            level, drives = base[channel]
+            step = sample["drives"][channel] - drives[channel]
+            gain = (sample["vout"] - level) / step
+            if gain <= 0:
+                raise SampleError(f"channel {channel} has a gain of {gain:.4g}: its sample moved against its step")
+            result.setdefault(channel, []).append(20 * math.log10(gain))
     return result
 
 
-def crosstalk(alone, quiet):
-    """Largest change of an unstepped channel's sample over the stepped channel's."""
-    pairs = paired(alone, quiet, ALONE, QUIET)
-    steps = [max(abs(sample["drives"][k] - base["drives"][k]) for sample, base in pairs) for k in range(CHANNELS)]
-    largest = max(steps)
-    if largest == 0:
-        raise SampleError(f"no electrode is stepped in {ALONE}")
-    stepped = [k for k in range(CHANNELS) if steps[k] > STEP_SHARE * largest]
-    if len(stepped) != 1:
-        raise SampleError(f"{ALONE} steps channels {', '.join(map(str, stepped))}, not one alone")
-    aggressor = stepped[0]
-
+def crosstalk(quiet, alone, aggressor):
+    """Largest change of an unstepped channel's sample over the stepped
+    channel's mean change, from the quiet frame to the frame with one alone."""
+    base = means(quiet)
     changes = {}
-    for sample, base in pairs:
-        changes.setdefault(sample["channel"], []).append(sample["vout"] - base["vout"])
+    for sample in alone:
+        changes.setdefault(sample["channel"], []).append(sample["vout"] - base[sample["channel"]][0])
     own = sum(changes[aggressor]) / len(changes[aggressor])
     if own == 0:
         raise SampleError(f"channel {aggressor}'s samples do not move with its step")
     victim, change = max(((k, max(abs(value) for value in values)) for k, values in changes.items() if k != aggressor),
                          key=lambda item: item[1])
-    return aggressor, victim, 20 * math.log10(max(change / abs(own), 1e-12))
+    return victim, 20 * math.log10(max(change / abs(own), 1e-12))
 
 
 def figures(folder):
     folder = Path(folder)
-    stepped = samples(read_columns(folder / STEPPED), STEPPED)
-    alone = samples(read_columns(folder / ALONE), ALONE)
-    quiet = samples(read_columns(folder / QUIET), QUIET)
+    found = samples(read_columns(folder / RECORD), RECORD)
+    quiet, alone, stepped, aggressor = phases(bursts(found, RECORD), RECORD)
 
-    channel_gains = gains(stepped, quiet)
+    channel_gains = gains(quiet, alone, stepped, aggressor)
     weakest = min(channel_gains, key=lambda k: min(channel_gains[k]))
     strongest = max(channel_gains, key=lambda k: max(channel_gains[k]))
-    aggressor, victim, mux_db = crosstalk(alone, quiet)
+    victim, mux_db = crosstalk(quiet, alone, aggressor)
 
-    print(f"{len(stepped)} samples from {stepped[0]['time'] * 1e3:.4f} to {stepped[-1]['time'] * 1e3:.4f} ms")
+    for name, group in (("quiet", quiet), ("alone", alone), ("stepped", stepped)):
+        print(f"{name} frame: {len(group)} samples from {group[0]['time'] * 1e3:.4f} to "
+              f"{group[-1]['time'] * 1e3:.4f} ms")
     for channel in sorted(channel_gains):
         values = ", ".join(f"{value:.4f}" for value in channel_gains[channel])
         print(f"channel {channel}: gain {values} dB")

@@ -1,5 +1,6 @@
 * trefa array_xtalk: crosstalk between channels through the shared reference
 .include "array_fixture.spice"
+.include "../build/scan/trefa_scan.spice"
 
 * ============================================================================
 * Sources

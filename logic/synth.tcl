@@ -21,6 +21,12 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 # flip-flop half on for nanoseconds. One buffer takes the slow edge alone.
 setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/w:CLK
 clkbufmap -buf sg13g2_buf_1 X:A trefa_scan
+
+# Output buffers
+# Every output leaves through a buffer of its own, which drives the select
+# wires and the ADC's inputs. The buffers also mark the edge of the core
+# that the array benches may run in Icarus.
+iopadmap -bits -outpad sg13g2_buf_1 A:X trefa_scan
 splitnets -ports
 opt_clean -purge
 

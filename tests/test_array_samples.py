@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import array_samples as measure  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-FILES = ("scan_stepped.txt", "scan_alone.txt", "scan_quiet.txt")
+RECORD = "scan_record.txt"
 
 
 @pytest.fixture(scope="module")
@@ -40,8 +40,7 @@ def run(folder):
 
 
 def copy_case(cases, name, tmp_path):
-    for file in FILES:
-        shutil.copy(cases / name / file, tmp_path / file)
+    shutil.copy(cases / name / RECORD, tmp_path / RECORD)
     return tmp_path
 
 
@@ -69,8 +68,10 @@ def test_every_channel_known(cases):
     for channel, gain in enumerate(expected):
         for value in result["gains"][channel]:
             assert value == pytest.approx(db(gain), abs=0.01)
-    # One frame and a slot: channel 0 is sampled twice
-    assert len(result["gains"][0]) == 2
+    # Each frame is a frame and a slot: channel 0 steps alone, and channel 2
+    # is sampled twice in the frame with every channel stepped
+    assert len(result["gains"][0]) == 1
+    assert len(result["gains"][2]) == 2
 
 
 def test_crosstalk_known(cases):
@@ -112,24 +113,21 @@ def test_channel_without_sample_fails(cases):
     code, found, output = run(cases / "short")
     assert code == 1
     assert found == {}
-    assert "channel 9 has no sample" in output
+    assert "channel 9 has no sample in frame 1" in output
 
 
 def test_scan_order_fails(cases):
     code, found, output = run(cases / "skipped")
     assert code == 1
     assert found == {}
-    assert "reads CH 4 after 2, out of scan order" in output
+    assert "at 1.73750 ms reads CH 4 after 2, out of scan order" in output
 
 
-@pytest.mark.parametrize("file", FILES)
-def test_missing_file_fails(cases, tmp_path, file):
-    copy_case(cases, "known", tmp_path)
-    (tmp_path / file).unlink()
+def test_missing_record_fails(cases, tmp_path):
     code, found, output = run(tmp_path)
     assert code == 1
     assert found == {}
-    assert f"{file} is missing" in output
+    assert f"{RECORD} is missing" in output
 
 
 @pytest.mark.parametrize("row, line, message", [
@@ -140,7 +138,7 @@ def test_missing_file_fails(cases, tmp_path, file):
 ])
 def test_garbled_record_fails(cases, tmp_path, row, line, message):
     copy_case(cases, "known", tmp_path)
-    path = tmp_path / "scan_alone.txt"
+    path = tmp_path / RECORD
     lines = path.read_text().splitlines()
     if line is None:
         fields = lines[row].split()
@@ -156,15 +154,15 @@ def test_garbled_record_fails(cases, tmp_path, row, line, message):
 
 def test_empty_record_fails(cases, tmp_path):
     copy_case(cases, "known", tmp_path)
-    (tmp_path / "scan_quiet.txt").write_text("")
+    (tmp_path / RECORD).write_text("")
     code, found, output = run(tmp_path)
     assert code == 1
-    assert "scan_quiet.txt is empty" in output
+    assert f"{RECORD} is empty" in output
 
 
 def test_no_sample_rise_fails(cases, tmp_path):
     copy_case(cases, "known", tmp_path)
-    path = tmp_path / "scan_stepped.txt"
+    path = tmp_path / RECORD
     lines = path.read_text().splitlines()
     header = lines[0].split()
     column = header.index("strobe")
@@ -181,7 +179,7 @@ def test_no_sample_rise_fails(cases, tmp_path):
 
 def test_ch_between_levels_fails(cases, tmp_path):
     copy_case(cases, "known", tmp_path)
-    path = tmp_path / "scan_quiet.txt"
+    path = tmp_path / RECORD
     lines = path.read_text().splitlines()
     header = lines[0].split()
     columns = [header.index(name) for name in ("line1", "strobe")]
@@ -197,12 +195,24 @@ def test_ch_between_levels_fails(cases, tmp_path):
     assert "CH1 is at 0.600 V, no logic level" in output
 
 
-def test_two_channels_alone_fails(cases, tmp_path):
+def test_two_channels_alone_fails(cases):
+    code, found, output = run(cases / "two_alone")
+    assert code == 1
+    assert found == {}
+    assert "the second frame steps channels 0, 3, not one alone" in output
+
+
+def test_missing_frame_fails(cases, tmp_path):
+    # The record cut before the third frame
     copy_case(cases, "known", tmp_path)
-    shutil.copy(cases / "known" / "scan_stepped.txt", tmp_path / "scan_alone.txt")
+    path = tmp_path / RECORD
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 6.5e-3]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
     code, found, output = run(tmp_path)
     assert code == 1
-    assert "not one alone" in output
+    assert found == {}
+    assert "holds 2 scanned frames, not 3" in output
 
 
 def test_no_run_folder_fails():

@@ -12,9 +12,13 @@ VDD      = 1.2
 EDGE     = 5e-9
 SLOT     = 50e-6
 TO_RISE  = 37.5e-6
-SCAN     = 2.3e-3 + 6.25e-6 + 2 * 12.5e-6
-STEP_AT  = 0.2e-3
 TAU      = 2e-6
+
+# The scan bench's three frames (quiet, channel 0 alone, every channel), each
+# a frame and a slot, and the times at which the electrodes step
+FRAMES   = [1.55e-3, 4.25e-3, 6.95e-3]
+STEP_ONE = 2.15e-3
+STEP_ALL = 4.85e-3
 
 # Steps of the scan bench, gains and output levels with no step
 STEPS   = [0.30e-3, -0.38e-3, 0.46e-3, -0.54e-3, 0.62e-3, -0.70e-3, 0.78e-3, -0.86e-3, 0.94e-3, -1.00e-3]
@@ -35,49 +39,76 @@ def smooth(time, start, before, after, width=EDGE):
     return before + share * (after - before)
 
 
-def record(path, drives, values, slots=CHANNELS + 1, channels=None, drift=0.5):
-    """A scan of the given slots: CH, SAMPLE and the driver's output, which
-    settles to each channel's value after SEL moves and drifts by the given
-    share of it after the rising edge of SAMPLE."""
-    channels = channels or [slot % CHANNELS for slot in range(slots)]
-    times = {0.0, STEP_AT - 1e-6, STEP_AT, STEP_AT + 1e-6, 1e-3, SCAN - 1e-6}
-    for slot in range(len(channels)):
-        start = SCAN + slot * SLOT
-        for offset in (0, EDGE, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 30e-6, TO_RISE - 1e-6, TO_RISE,
-                       TO_RISE + EDGE / 2, TO_RISE + EDGE, TO_RISE + 1e-6, TO_RISE + 5e-6, SLOT - 1e-6):
-            times.add(start + offset)
-    end = SCAN + len(channels) * SLOT
-    times.update({end, end + EDGE, end + 5e-6})
+def record(path, frames, steps, slots=CHANNELS + 1, channels=None, drift=0.5):
+    """A scan of three frames of the given slots: CH, SAMPLE and the driver's
+    output, which settles to each channel's value after SEL moves and drifts
+    by the given share of it after the rising edge of SAMPLE. Each frame is
+    (start, first channel, values); the frames after the first go on from the
+    slot after the last one scanned, and steps are (time, step of each
+    electrode)."""
+    scans = []
+    first = 0
+    for start, values in frames:
+        order = channels or [(first + slot) % CHANNELS for slot in range(slots)]
+        scans.append((start, order, values))
+        first = (order[-1] + 1) % CHANNELS
+
+    times = {0.0}
+    for when, _ in steps:
+        times.update({when - 1e-6, when, when + 1e-6})
+    for start, order, _ in scans:
+        times.update({start - 1e-6})
+        for slot in range(len(order)):
+            begin = start + slot * SLOT
+            for offset in (0, EDGE, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 30e-6, TO_RISE - 1e-6, TO_RISE,
+                           TO_RISE + EDGE / 2, TO_RISE + EDGE, TO_RISE + 1e-6, TO_RISE + 5e-6, SLOT - 1e-6):
+                times.add(begin + offset)
+        end = start + len(order) * SLOT
+        times.update({end, end + EDGE, end + 5e-6})
 
     rows = []
     for time in sorted(times):
-        drive = [smooth(time, STEP_AT, 0.0, step, 1e-6) for step in drives]
-        slot = min(max(math.floor((time - SCAN) / SLOT), 0), len(channels) - 1)
-        start = SCAN + slot * SLOT
-        channel = channels[slot]
-        previous = channels[slot - 1] if slot > 0 else channel
+        drive = [0.0] * CHANNELS
+        for when, sizes in steps:
+            for k in range(CHANNELS):
+                drive[k] += smooth(time, when, 0.0, sizes[k], 1e-6)
 
-        # Lines move on a 5 ns edge at the start of each slot
+        # The frame that is scanned or was scanned last, and where it stands
+        index = max([i for i, (start, _, _) in enumerate(scans) if time >= start] or [0])
+        start, order, values = scans[index]
+        end = start + len(order) * SLOT
+        slot = min(max(math.floor((time - start) / SLOT), 0), len(order) - 1)
+        begin = start + slot * SLOT
+        channel = order[slot]
+        if slot > 0:
+            previous = order[slot - 1]
+        elif index > 0:
+            previous = scans[index - 1][1][-1]
+        else:
+            previous = channel
+
+        # Lines move on a 5 ns edge at the start of each slot and hold
+        # between the frames
         lines = []
         for bit in range(4):
             old = VDD * ((previous >> bit) & 1)
             new = VDD * ((channel >> bit) & 1)
-            lines.append(smooth(time, start, old, new) if time >= SCAN else VDD * ((channels[0] >> bit) & 1))
+            lines.append(smooth(time, begin, old, new) if time >= start else old)
 
         # SAMPLE rises 37.5 us into the slot and falls as the slot ends
-        if SCAN <= time < end + EDGE:
-            strobe = smooth(time, start + TO_RISE, 0.0, VDD) - smooth(time, start + SLOT, 0.0, VDD)
+        if start <= time < end + EDGE:
+            strobe = smooth(time, begin + TO_RISE, 0.0, VDD) - smooth(time, begin + SLOT, 0.0, VDD)
         else:
             strobe = 0.0
 
         # Output settles from the last channel, then drifts after the sample
         target = values[channel]
-        if time < SCAN:
-            vout = values[channels[0]]
+        if time < start:
+            vout = values[previous]
         else:
             old = values[previous]
-            vout = target + (old - target) * math.exp(-(time - start) / TAU)
-            vout += drift * target * smooth(time, start + TO_RISE + EDGE, 0.0, 1.0, SLOT - TO_RISE - EDGE)
+            vout = target + (old - target) * math.exp(-(time - begin) / TAU)
+            vout += drift * target * smooth(time, begin + TO_RISE + EDGE, 0.0, 1.0, SLOT - TO_RISE - EDGE)
         rows.append([time, VDD, strobe] + lines + [vout] + drive)
 
     with open(path, "w") as handle:
@@ -86,18 +117,20 @@ def record(path, drives, values, slots=CHANNELS + 1, channels=None, drift=0.5):
             handle.write(" " + "".join(f"{value: .10e}".ljust(18) for value in row) + "\n")
 
 
-def scan_set(folder, gains=GAINS, crosstalk=CROSSTALK, slots=CHANNELS + 1, channels=None):
-    """The three runs of the scan bench: every electrode stepped, channel 0
-    stepped alone, and no step."""
+def scan_set(folder, gains=GAINS, crosstalk=CROSSTALK, slots=CHANNELS + 1, channels=None, alone=(0,)):
+    """The scan bench's record: a quiet frame, a frame with the channels in
+    alone stepped (channel 0 alone in the bench), and a frame with every
+    electrode stepped."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stepped = [LEVELS[k] + gains[k] * STEPS[k] for k in range(CHANNELS)]
+    first = [STEPS[k] if k in alone else 0.0 for k in range(CHANNELS)]
+    rest = [0.0 if k in alone else STEPS[k] for k in range(CHANNELS)]
     own = gains[0] * STEPS[0]
-    alone = [LEVELS[k] + (own if k == 0 else crosstalk.get(k, 0.0) * own) for k in range(CHANNELS)]
-    alone_steps = [STEPS[0]] + [0.0] * (CHANNELS - 1)
-    record(folder / "scan_stepped.txt", STEPS, stepped, slots, channels)
-    record(folder / "scan_alone.txt", alone_steps, alone, slots, channels)
-    record(folder / "scan_quiet.txt", [0.0] * CHANNELS, LEVELS, slots, channels)
+    single = [LEVELS[k] + (gains[k] * STEPS[k] if k in alone else crosstalk.get(k, 0.0) * own)
+              for k in range(CHANNELS)]
+    every = [single[k] + (0.0 if k in alone else gains[k] * STEPS[k]) for k in range(CHANNELS)]
+    frames = [(FRAMES[0], LEVELS), (FRAMES[1], single), (FRAMES[2], every)]
+    record(folder / "scan_record.txt", frames, [(STEP_ONE, first), (STEP_ALL, rest)], slots, channels)
 
 
 def main(folder):
@@ -117,6 +150,9 @@ def main(folder):
     # Nine slots only, and a slot that reads the wrong channel
     scan_set(folder / "short", slots=CHANNELS - 1)
     scan_set(folder / "skipped", channels=[0, 1, 2, 4, 5, 6, 7, 8, 9, 0, 1])
+
+    # Two channels stepped in the frame meant for one alone
+    scan_set(folder / "two_alone", alone=(0, 3))
 
 
 if __name__ == "__main__":
