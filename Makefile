@@ -135,6 +135,7 @@ BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
 signoff: pending layout $(SCAN_NETLIST) scan-cosim
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

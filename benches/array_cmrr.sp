@@ -9,6 +9,8 @@
 vdd    vdd   0     {vdd}
 vrst   rstd  0     0
 vclk   clkd  0     0
+* SETTLE is held low through the fixture's 10 kOhm.
+vset   sset  0     0
 vref   tref  0     dc 0  ac 0
 vt0    t0    0     dc 0  ac 1
 vt1    t1    0     dc 0  ac 1
@@ -23,6 +25,13 @@ vt9    t9    0     dc 0  ac 1
 
 .control
 set num_threads=1
+
+* The array's operating point with SETTLE low converges only at a relative
+* tolerance of 1e-3 (gmin 1e-18 unchanged; at 1e-4, gmin and source
+* stepping and the transient fallback fail). The small-signal analyses take
+* only the admittances at that point, and the channel outputs come within
+* 0.1 mV of the channel's own operating point.
+option reltol=1e-3
 save xarr.outp0 xarr.outn0 xarr.outp1 xarr.outn1 xarr.outp2 xarr.outn2 xarr.outp3 xarr.outn3 xarr.outp4 xarr.outn4
 save xarr.outp5 xarr.outn5 xarr.outp6 xarr.outn6 xarr.outp7 xarr.outn7 xarr.outp8 xarr.outn8 xarr.outp9 xarr.outn9
 
@@ -83,6 +92,7 @@ let cmrr_9 = cmrr[9]
 echo "cmrr_ch9_db = $&cmrr_9"
 let cmrr_min_db = vecmin(cmrr)
 echo "cmrr_min_db = $&cmrr_min_db"
+rusage time
 .endc
 
 .end

@@ -8,6 +8,10 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from cpu_time import TimeError, cpu_seconds  # noqa: E402
+
 CHANNELS     = 10
 LINES        = ("line0", "line1", "line2", "line3")
 DRIVES       = tuple(f"drive{channel}" for channel in range(CHANNELS))
@@ -257,7 +261,8 @@ def main(arguments):
         return 2
     try:
         figures(folder)
-    except SampleError as error:
+        print(f"cpu_s = {cpu_seconds(os.path.join(folder, 'run.log')):.3f}")
+    except (SampleError, TimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

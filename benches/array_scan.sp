@@ -74,8 +74,11 @@ save vdd vdd#branch sample ch0 ch1 ch2 ch3 aoutp aoutn tref
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
 
 * Second-order gear stops at 'timestep too small' on the first clock edge,
-* so the run integrates at first order, as the settle benches do.
-option maxord=1
+* so the run integrates at first order, as the settle benches do. With the
+* absolute current tolerance at 1e-15 the first 0.1 ms alone ran over 13
+* CPU minutes unfinished; at 1e-13 it takes 139 s, and channel 0's output at 20, 50 and
+* 99 us stays within 0.2 uV of a run at 1e-12.
+option maxord=1 abstol=1e-13
 tran 1u 7.5m 0 10u
 rusage time
 

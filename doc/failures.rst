@@ -441,3 +441,20 @@ and its limit is 60 minutes, which tt and slow_cold meet. At fast_hot it
 did not finish within 60 minutes (an earlier run was stopped unfinished
 after 42 minutes), so that case has no figure. The
 bench stays outside CI, in ``make settle-edges``.
+
+50. Operating point of the array with SETTLE low
+================================================
+
+The array's small-signal benches (array_cmrr, array_xtalk, array_noise)
+found no operating point at tt with SETTLE low: dynamic and true gmin
+stepping, source stepping and ngspice's transient fallback all failed, at
+gmin 1e-18 and at 1e-15 alike. Newton's iteration did not converge from a
+nodeset of every channel node at the channel's own operating point, nor in
+1000 iterations, and 100 gmin steps and 200 source steps failed too. A 5 ms
+transient start (optran) was stopped unfinished after 20 minutes of CPU. Cut
+down, the same fixture converged by gmin stepping with one, two and five
+channels on ideal reference currents, and failed with ten. With SETTLE high
+the whole array converges. The benches now solve their operating point at a
+relative tolerance of 1e-3 (gmin 1e-18 unchanged), at which dynamic gmin
+stepping converges; they take only the admittances at that point, and the
+channel outputs come within 0.2 mV of the channel's own operating point.

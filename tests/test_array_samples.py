@@ -41,6 +41,7 @@ def run(folder):
 
 def copy_case(cases, name, tmp_path):
     shutil.copy(cases / name / RECORD, tmp_path / RECORD)
+    shutil.copy(cases / name / "run.log", tmp_path / "run.log")
     return tmp_path
 
 
@@ -58,6 +59,7 @@ def test_gains_known(cases):
     assert code == 0, output
     assert found["gain_min_db"] == pytest.approx(db(95.0), abs=0.01)
     assert found["gain_max_db"] == pytest.approx(db(105.0), abs=0.01)
+    assert found["cpu_s"] == pytest.approx(1234.5)
     assert "weakest channel 1, strongest channel 4" in output
 
 
@@ -213,6 +215,16 @@ def test_missing_frame_fails(cases, tmp_path):
     assert code == 1
     assert found == {}
     assert "holds 2 scanned frames, not 3" in output
+
+
+def test_missing_run_log_fails(cases, tmp_path):
+    # The figures come out, but the run's CPU time can't be read.
+    copy_case(cases, "known", tmp_path)
+    (tmp_path / "run.log").unlink()
+    code, found, output = run(tmp_path)
+    assert code != 0
+    assert "cpu_s" not in found
+    assert "run.log can't be read" in output
 
 
 def test_no_run_folder_fails():

@@ -131,6 +131,8 @@ def scan_set(folder, gains=GAINS, crosstalk=CROSSTALK, slots=CHANNELS + 1, chann
     every = [single[k] + (0.0 if k in alone else gains[k] * STEPS[k]) for k in range(CHANNELS)]
     frames = [(FRAMES[0], LEVELS), (FRAMES[1], single), (FRAMES[2], every)]
     record(folder / "scan_record.txt", frames, [(STEP_ONE, first), (STEP_ALL, rest)], slots, channels)
+    # ngspice's closing 'rusage time' line, from which the bench reads its CPU time
+    (folder / "run.log").write_text("Total analysis time (seconds) = 1234.5\n")
 
 
 def main(folder):
