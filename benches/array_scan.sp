@@ -8,9 +8,11 @@
 * The array has no operating point with SETTLE low at gmin 1e-18 (gmin
 * stepping, source stepping and the transient start all fail), and finds one
 * in about 15 s with SETTLE high. SETTLE is therefore held high through the
-* operating point and released at 10 us with a 10 us edge, as a user pulses
-* it after power-up; the replica loop takes the gate bias back within about
-* a millisecond, and scanning starts at 1.5 ms.
+* operating point and released from 10 us with a 100 us edge, as a user
+* pulses it after power-up; the replica loop takes the gate bias back within
+* about a millisecond, and scanning starts at 1.5 ms. With a 10 us edge the
+* second-order steps stopped at 'timestep too small' at slow_cold as SETTLE
+* fell.
 *
 * The controller's core runs in Icarus through d_cosim, whose simulation
 * can't be started a second time in one ngspice run. The quiet run, the run
@@ -58,7 +60,7 @@ vt9    t9    0     pwl(0 0  4.85m 0  4.851m {d9})
 * between two edges of the first burst. The three bursts add in series: 47
 * periods from reset (two for the synchroniser, then eleven slots of four),
 * and 44 periods, eleven slots, for each of the others.
-vset   sset  0     pwl(0 {vdd}  10u {vdd}  20u 0)
+vset   sset  0     pwl(0 {vdd}  10u {vdd}  110u 0)
 vrst   rstd  0     pwl(0 0  1.53m 0  1.530005m {vdd})
 vclkq  clkd  clk1  pulse(0 {vdd} 1.5125m 5n 5n 6.245u 12.5u 47)
 vclka  clk1  clk2  pulse(0 {vdd} 4.25m 5n 5n 6.245u 12.5u 44)
@@ -73,12 +75,16 @@ set numdgt=15
 save vdd vdd#branch sample ch0 ch1 ch2 ch3 aoutp aoutn tref
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
 
-* Second-order gear stops at 'timestep too small' on the first clock edge,
-* so the run integrates at first order, as the settle benches do. With the
-* absolute current tolerance at 1e-15 the first 0.1 ms alone ran over 13
-* CPU minutes unfinished; at 1e-13 it takes 139 s, and channel 0's output at 20, 50 and
-* 99 us stays within 0.2 uV of a run at 1e-12.
-option maxord=1 abstol=1e-13
+* With ngspice's default sparse solver, second-order gear stopped at
+* 'timestep too small' on the first clock edge, and first-order steps took
+* each edge of the controller's output cells in hundreds of picosecond
+* steps, about 19 s of CPU a clock period, so the run passed 60 minutes at
+* every corner. With KLU, second-order steps run through every edge at about
+* 4 s a clock period. With the absolute current tolerance at 1e-15 the first
+* 0.1 ms alone ran over 13 CPU minutes unfinished; at 1e-13 it takes 139 s,
+* and channel 0's output at 20, 50 and 99 us stays within 0.2 uV of a run at
+* 1e-12.
+option abstol=1e-13 klu
 tran 1u 7.5m 0 10u
 rusage time
 

@@ -288,3 +288,38 @@ over 1 to 200 Hz in uVrms, with its share of the total noise power.
 The loads weigh as much as the input pair, as DR-7 expected. The extracted
 core gives the same totals (4.04, 3.81 and 4.40 uVrms in the sign-off run),
 but names no devices, so its shares are not taken.
+
+7. Review of the array plan
+===========================
+
+The array's plan was reviewed with the channel's drawing plan (section 4),
+and three findings concern the array. Each is kept below with its fix and
+the runs that cover it. Every run is ``signoff sim
+signoff/trefa_array.toml BENCH --corner CORNER``, with the channels' five
+leaf blocks simulated from their extraction and the distributor, the buffer
+and the controller's output cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-16
+     - In the first timing table the ADC sampled at the fall of SAMPLE, the edge that moves SEL and CH, and a reset in cycle 3 made a sample of its own.
+     - high
+     - The ADC samples and reads CH at the rising edge of SAMPLE at the start of cycle 3, 37.5 us after SEL moved, and SEL and CH hold through cycle 3. SAMPLE has a flip-flop of its own and leaves reset low; a reset only lowers it. The channel count is a Johnson counter, so no select glitches at a slot edge.
+     - ``scan_bench`` (Icarus, ten channel models and a buffer model): 250 samples checked at the rises of SAMPLE, 0 failed; the planted fault (SAMPLE one cycle early) fails it. ``scan_reset`` (Icarus): 8 resets, cycle 3 among them, 0 unknown outputs, 0 SAMPLE rises made by reset, 0 level errors. ``scan_gates`` (the 58 cells as transistors) at tt: 11 SAMPLE rises, 11 select rises, 0 sequence errors, 37.8 nA; at slow_cold it stops on a clock edge and stays open (TREFA design notes, section 57).
+   * - DR-17
+     - The array benches as first planned would cost about five CPU-hours, each run past signoff's 30 minutes.
+     - high
+     - The controller is clocked only over the scanned frames, with its core in Icarus through d_cosim and its 15 output cells as transistors; the three scanned frames are phases of one transient. The scan integrates at second order with KLU, at an absolute current tolerance of 1e-13 A, because first-order steps spent hundreds of picosecond steps on each output edge (TREFA design notes, sections 55, 56 and 58).
+     - A 2.05 ms slice of ``array_scan`` at first order (0.55 ms of it scanned) took 1,273 s of CPU for 9,465 timepoints, and the whole bench at first order did not finish in 60 minutes at any corner. As built, ``array_scan`` takes @SCAN_CPU@. At tt, ``array_cmrr`` takes 180 to 230 s a sample (5 samples), ``array_xtalk`` 123 s, ``array_noise`` 71 s and ``scan_gates`` 426 s. @CI_CPU@
+   * - DR-18
+     - A pair that only loses its tail drains its common-source charge into the shared nodes and pulls the next sample about -50 dB toward the previous channel; the reference electrode's Rs adds crosstalk that a step read 2.3 ms later cannot see.
+     - medium
+     - Each pair sits on the shared tail and reaches the shared nodes through two thick-oxide drain switches; a deselected pair has its drains cut. Crosstalk of one aggressor is a row of the project's own, in the transient and by .ac.
+     - ``muxbuf_pull`` at tt: -102.3 dB. ``muxbuf_leak``: a deselected pair leaks 0.0012 pA at tt and 0.100 pA at fast_hot. ``array_xtalk`` at tt: -69.37 dB at 200 Hz and -77.26 dB at 50 Hz from one aggressor, met; nine in phase -51.62 dB, reported. ``array_scan``, channel 0 stepped alone: -58.67 dB at tt, @SC_X@ dB at slow_cold and -51.43 dB at fast_hot, missed and open: every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every channel and falling over about a millisecond, which the buffer's own pull does not explain.

@@ -7,8 +7,12 @@
 TREFA design notes
 ==================
 
-Each entry gives a failure met while the channel was designed, its cause and
-its fix. Figures are from schematic runs at the corner named.
+Each entry gives a failure met while the channel and the array were
+designed, its cause and its fix. Figures are from schematic runs at the
+corner named, unless the entry names another run. The array's entries, from
+section 50 on, are from runs of the array's configuration, in which the
+channels' five leaf blocks are simulated from their extraction and the
+distributor, the buffer and the controller from their schematics.
 
 1. Open-loop gain of 37 dB with thin-oxide NMOS loads
 =====================================================
@@ -458,3 +462,102 @@ the whole array converges. The benches now solve their operating point at a
 relative tolerance of 1e-3 (gmin 1e-18 unchanged), at which dynamic gmin
 stepping converges; they take only the admittances at that point, and the
 channel outputs come within 0.2 mV of the channel's own operating point.
+
+51. Deselected buffer pairs with a tail switch
+==============================================
+
+The buffer's first form switched each input pair's tail and left its drains
+on the shared mirror and output nodes. A pair that lost its tail kept the
+charge of its common source, which drained through the pair into the shared
+nodes and pulled the next sample toward the previous channel, as the plan's
+review foresaw (TREFA design review, DR-18). A floating common source was
+also lifted by each output step through the gates on the output and leaked
+back for hundreds of microseconds, which the output followed. Every pair
+now sits on the shared tail and reaches the shared nodes through two
+thick-oxide drain switches, which also serve as the selected pair's
+cascodes; a deselected pair has its drains cut and carries no current.
+
+52. Operating point of the scanned array
+========================================
+
+``array_scan`` found no operating point with SETTLE low, as the small-signal
+benches did (section 50), and a transient needs a true operating point
+rather than one at a looser tolerance. With SETTLE high the whole array
+converges in about 15 s of CPU. The bench holds SETTLE high through the
+operating point and releases it at 10 us with a 10 us edge, as a user pulses
+it after power-up; the replica loop takes the gate bias back within about a
+millisecond, and scanning starts at 1.5 ms.
+
+53. Unknown clock through the input bridge of the controller's core
+===================================================================
+
+The controller's core in d_cosim first took CLK and RST_N through an
+adc_bridge with a band between two thresholds. Every clock edge then passed
+through an unknown level, and the kit's flip-flop models turn a clock edge
+through an unknown level into an unknown state, so every output went
+unknown after the first edge. The bridge now has one threshold, at half the
+corner's supply.
+
+54. Outputs of the controller's core at the operating point
+===========================================================
+
+d_cosim holds the core's outputs low until its first step, so at the
+operating point SEL0, which is high under reset, came out low and the
+buffer had no selected pair. The splitting script now inverts each net that
+is high under reset on its way out of the core and restores it with a
+digital inverter, so that the operating point sees the reset levels
+(``make scan-cosim``, with ``SCAN_RESET_HIGH`` naming SEL0).
+
+55. One Icarus run for the whole scan
+=====================================
+
+The Icarus simulation behind d_cosim cannot be started a second time in one
+ngspice run, so the planned second run of ``array_scan`` with channel 0
+stepped alone stopped at its start. The quiet frame, the frame with channel
+0 stepped alone and the frame with every electrode stepped are now three
+phases of one transient, each scanned at least 2.1 ms after its step, with
+the clock stopped low between them.
+
+56. Run time of the scan at an absolute tolerance of 1e-15
+==========================================================
+
+``array_scan`` at the configuration's absolute current tolerance of 1e-15 A
+ran its first 0.1 ms for over 13 CPU minutes without finishing. The bench
+integrates at first order and sets the tolerance to 1e-13 A, at which the
+same 0.1 ms took 139 s and channel 0's output at 20, 50 and 99 us stayed
+within 0.2 uV of a run at 1e-12 A.
+
+57. The controller's gates at slow_cold
+=======================================
+
+The ``scan_gates`` bench, the controller's 58 cells as transistors clocked
+over a frame and a slot, stops at 'timestep too small' on a clock edge at
+slow_cold, with the trouble named at CLK and the step cut to 1.25e-19 s, so
+its three rows at that corner have no figure. At tt and fast_hot it runs to
+the end with first-order steps. Seven attempts at slow_cold, each with its
+stop: the absolute current tolerance at 1e-13 A (a clock edge at 100 us);
+the clock's edges moved 1.3 ns off the output grid (400 us); with that, 100
+iterations a timepoint (400 us) or a truncation tolerance of 1 (112.5 us);
+KLU at first order (87.5 us); trapezoidal integration (243.75 us); and KLU
+at second order, which ran to the end at slow_cold (11 samples in scan
+order, 11 select rises, 23.7 nA) but stopped on an edge at tt (100 us) and
+fast_hot (375 us). The bench keeps first-order steps, and the three rows at
+slow_cold stay open. The array benches run the same output cells through
+every edge at every corner, with the core in Icarus.
+
+58. Run time of the scan on first-order steps
+=============================================
+
+``array_scan`` at first order did not finish within signoff's 60 minutes at
+any corner. A 2.05 ms slice took 1,273 s of CPU for 9,465 timepoints, and
+a 16-period run with SETTLE held high showed why: a clock period in which
+no output moved took 36 timepoints, and the two periods in which SAMPLE,
+SEL and CH switched took 309 and 505, most of them picosecond steps across
+each output cell's edge; the run took 398 s of CPU for 2,873 timepoints,
+and 306 s with KLU at first order. With KLU and second-order steps it took
+85 s for 1,099 timepoints, and the whole bench now runs in about 10 to 12
+CPU minutes a corner. At slow_cold the second-order
+steps then stopped as SETTLE fell over 10 us; SETTLE now falls over 100 us.
+A truncation tolerance of 70 changed nothing (292 s). KLU is kept out of
+``array_cmrr``: its operating point at a relative tolerance of 1e-3 gave a
+nominal CMRR of 82.7 dB with KLU against 84.9 dB without.

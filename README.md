@@ -212,7 +212,171 @@ The estimated wires are listed in the following table.
 ![trefa_pseudores](doc/trefa_pseudores.png)
 ![trefa_bias](doc/trefa_bias.png)
 
-## 4. Use
+## 4. Ten-channel array
+
+`trefa_array` records ten electrodes against one shared reference electrode
+and hands the channels one at a time, buffered, to an ADC outside the IP.
+Each channel is `trefa_channel` unchanged, with INP on its own electrode and
+INN on the shared REF pin. `trefa_irefdist` sinks the array's 20 nA
+reference from IREF and sources 20 nA into each channel's IREF and into the
+buffer's bias IBM. `trefa_muxbuf` merges the multiplexer into the ADC
+driver: two unity-gain buffers, one for the P and one for the N outputs, each
+with ten input pairs on one shared tail. SEL connects one pair's drains to the
+shared mirror and output nodes through two thick-oxide switches, and every
+other pair has its drains cut, so that it carries no current and drains no
+charge into the next sample (TREFA design review, DR-18). `trefa_scan`
+(`logic/trefa_scan.sv`, synthesisable SystemVerilog) selects the channels in
+turn and strobes the ADC. The array is a first cut on the schematic: none of
+its own blocks is drawn yet, and the channels' five leaf blocks are simulated
+from their extraction, as in the channel's sign-off.
+
+```
+ IN0 --[ trefa_channel 0 ]== OUTP0/OUTN0 ==+
+ IN1 --[ trefa_channel 1 ]== OUTP1/OUTN1 ==+      +--------------+
+  ...                                      +=====>| trefa_muxbuf |==> AOUTP / AOUTN (1 pF ADC each)
+ IN9 --[ trefa_channel 9 ]== OUTP9/OUTN9 ==+      +--------------+
+ REF --+-- INN of every channel                         ^  SEL9:SEL0
+ IREF --[ trefa_irefdist ]--> IREF of each channel, IBM |
+ CLK, RST_N --[ trefa_scan ]----------------------------+--> CH3:CH0, SAMPLE
+ HPSEL1:HPSEL0, SETTLE --> every channel
+```
+
+The array's pins are IN0 to IN9, REF, AOUTP, AOUTN, CLK, RST_N, HPSEL0,
+HPSEL1, SETTLE, CH0 to CH3, SAMPLE, IREF, VDD and VSS, in that order
+(`spice/trefa_array.spice`). `spice/trefa_muxbuf.spice` is typed out by
+`spice/make_muxbuf.py`, which writes its ten repeated input stages.
+
+Yosys maps the controller to the kit's sg13g2 standard cells with the
+typical Liberty (`logic/synth.tcl`): 58 cells, 920 um2. `make scan-netlist`
+types the gate netlist out as a SPICE subcircuit of the kit's standard-cell
+netlists (`logic/gates_to_spice.py`, into `build/scan/trefa_scan.spice`),
+and the `scan_gates` bench clocks it alone as transistors. The array benches
+use `build/scan/trefa_scan_cosim.spice` (`make scan-cosim`,
+`logic/split_core.py`), in which the 15 cells that drive SEL, CH and SAMPLE
+are the kit's cells as transistors and the other 43 run as one d_cosim
+instance of their gate netlist in Icarus, with the kit's Verilog cell models
+(TREFA design review, DR-17). Every array bench drives each electrode
+through its own Randles model and REF through one more, loads AOUTP and
+AOUTN with 1 pF each, and feeds CLK and RST_N through 10 kOhm with 5 ns
+edges.
+
+### 4.1 Results
+
+Every figure below is from `signoff sim signoff/trefa_array.toml BENCH
+--corner tt` (with the corner named where it is another), run on the design
+at the commit that holds this table. In these runs the channels' five leaf
+blocks are simulated from their extraction (Magic, capacitance), and the
+distributor, the buffer and the controller's output cells from their
+schematics, with the estimated wires of section 4.3. The mismatch row is the
+worst of 5 fixed-seed samples. `signoff run signoff/trefa_array.toml` runs
+every row at the three corners in CI.
+
+| Row | Figure | Limit | tt | Bench |
+|---|---|---|---|---|
+| array_function_typical_low, array_function_low | Gain of the weakest channel, from its samples at the ADC driver | at least 38.5 | 39.48 (channel 3) | array_scan |
+| array_function_typical_high, array_function_high | Gain of the strongest channel, from its samples at the ADC driver | at most 40.5 | 39.54 (channel 2) | array_scan |
+| array_power | Power over a scanned frame, controller clocked, reference current included | at most 5000 | 3705 | array_scan |
+| array_cmrr | CMRR at 50 Hz of the worst channel, worst of 5 samples | at least 60 (stretch 70) | 83.27 | array_cmrr |
+| array_noise | Input-referred noise of channel 0 through the buffer, 1 to 200 Hz, electrodes included, from .noise | at most 7 | 4.39 | array_noise |
+| array_crosstalk (project's own) | Largest output of another channel over channel 0's, channel 0's electrode driven, at 10, 50 and 200 Hz | at most -60 | -69.37 (200 Hz); -77.26 at 50 Hz | array_xtalk |
+| (reported) | The same with nine channels driven in phase | none | -51.62 | array_xtalk |
+| array_mux_crosstalk (project's own) | Largest change of an unstepped channel's sample over channel 0's, channel 0 stepped alone | at most -60 | **-58.67, missed** (channel 1) | array_scan |
+| muxbuf_settle_first | Error 37.5 us after SEL moves onto a pair parked since the operating point, 0.25 V step | at most 0.05 | 0.00094 | muxbuf_settle |
+| muxbuf_settle | Worst error 37.5 us after SEL moves, 0.25 V step, both buffers | at most 0.05 | 0.00074 | muxbuf_settle |
+| muxbuf_range_low, muxbuf_range_high | The same onto the lowest and the highest channel output of the corner | at most 0.05 | 0.00074, 0.00050 | muxbuf_settle |
+| muxbuf_gain_error | Gain error of the worse buffer, VCM plus or minus 0.05 V | at most 0.1 | 0.00024 | muxbuf_gain |
+| muxbuf_pull | Pull of the previous channel, 95 mV differential, on the next sample | at most -60 | -102.3 | muxbuf_pull |
+| (reported) | Leakage of a deselected pair into the shared nodes | a few pA at fast_hot | 0.0012 at tt, 0.100 at fast_hot | muxbuf_leak |
+| (reported) | Each distributor leg, and the buffer's bias IBM | 20 | 19.96, IBM 19.95 (largest deviation 0.25%) | irefdist |
+| scan_bench_failures, scan_bench_checks | Failed and checked samples of the controller's Icarus bench around the channel model | 0 failed, at least 200 checked | 0 of 250 | scan_bench |
+| scan_reset_unknown, scan_reset_sample_rises, scan_reset_levels | Unknown outputs, SAMPLE rises made by reset, and level errors after 8 resets in Icarus | 0 each | 0, 0, 0 | scan_reset |
+| scan_gates_samples, scan_gates_selects, scan_gates_sequence | SAMPLE rises, select rises and sequence errors, the controller's 58 cells as transistors over a frame and a slot | 11, 11, 0 | 11, 11, 0 | scan_gates |
+| scan_gates_supply | Mean supply current of the controller clocked at 80 kHz | at most 40 | 37.8 | scan_gates |
+
+Units: dB for gains, CMRR and crosstalk, nW for power, uVrms for noise, %
+of the step for settling, pA for leakage, nA for currents.
+
+`array_scan` was also run once at the other two corners with the same deck
+(`--corner slow_cold`, `--corner fast_hot`):
+
+| Figure | Limit | slow_cold | fast_hot |
+|---|---|---|---|
+| Gain of the weakest channel | at least 38.5 | @SC_MIN@ | 39.38 |
+| Gain of the strongest channel | at most 40.5 | @SC_MAX@ | 39.45 |
+| Power over the scanned frame (judged at tt only) | at most 5000 | @SC_P@ | 4146 |
+| Multiplexer crosstalk, channel 0 stepped alone | at most -60 | @SC_X@, missed | -51.43, missed |
+
+The gain rows hold at both corners. The multiplexer crosstalk misses at
+every corner and stands in `signoff/pending`. After channel 0 steps alone,
+every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every
+channel and falling over about a millisecond, not only in the channel
+sampled next; the buffer's own pull of the previous channel is -102 dB
+(`muxbuf_pull`). At fast_hot each channel's quiet output also drifts by
+about 13 uV in 100 us while the frames are scanned. Each channel's gain is
+taken from each of its samples in the frame after its step, 2.14 to 2.64 ms
+after it, where the upper corner's settling still leaves the gain up to
+about 0.05 dB low: channel 2, sampled twice in that frame, reads 39.49 and
+39.54 dB. The other rows of section 4 stay open as listed in
+`signoff/pending`: the controller's OpenROAD flow and its slack come with
+the drawn array, and `scan_gates` stops on a clock edge at slow_cold
+(TREFA design notes, section 57).
+
+### 4.2 Scan timing
+
+CLK runs at 80 kHz. A slot is four clock cycles (50 us), a frame ten slots
+(500 us), and every channel is sampled at 2 kS/s.
+
+| Cycle of the slot | SEL | SAMPLE | CH |
+|---|---|---|---|
+| 0 | one-hot on channel k, changed at the cycle's rising edge | low | k |
+| 1, 2 | unchanged | low | k |
+| 3 | unchanged | rises at the cycle's rising edge, high through the cycle | k |
+
+The ADC samples AOUTP and AOUTN and reads CH at the rising edge of SAMPLE,
+37.5 us after SEL moved; SEL and CH hold through cycle 3, so the sample
+never meets the edge that moves them (TREFA design review, DR-16). RST_N is
+asserted asynchronously and released through a two-stage synchroniser.
+Under reset CH is 0, SEL selects channel 0 so that the buffer stays driven,
+and SAMPLE is low; a reset only lowers SAMPLE. The channel count is a
+five-stage Johnson counter, so exactly one bit moves at a slot edge and no
+select glitches.
+
+### 4.3 Floorplan
+
+The array is not drawn yet. `trefa_array` carries estimated loads on its
+long wires, at 0.1 fF per um to the substrate, from the following floorplan
+(um): the ten channels (545 by 345 um each, the floorplan of section 3.1)
+stacked in one column, the buffer beside the column's middle, the
+distributor and the controller beside the buffer. Coupling between
+neighbouring wires is not estimated.
+
+```
+ 3450 +-----------------+
+      | trefa_channel 0 |
+ 3105 +-----------------+
+      | trefa_channel 1 |
+      |       ...       |
+ 1725 +-----------------+  +--------------+  +----------------+
+      | trefa_channel 5 |==| trefa_muxbuf |  | trefa_irefdist |
+      |       ...       |  +--------------+  | trefa_scan     |
+  345 +-----------------+                    +----------------+
+      | trefa_channel 9 |
+    0 +-----------------+
+      0                545
+```
+
+| Net | Length | Load |
+|---|---|---|
+| REF, HPSEL0, HPSEL1, SETTLE | 3500 um each, the column's height | 350 fF each |
+| OUTPk, OUTNk to the buffer | 220 to 1600 um (50 um across plus the distance along the column) | 22 to 160 fF each |
+| IREFk from the distributor | 220 to 1600 um | 22 to 160 fF each |
+| SEL0 to SEL9 | 100 um each | 10 fF each |
+
+### 4.4 Run time
+
+@RUNTIME@
+
+## 5. Use
 
 Two commands serve a new user. The main job builds the GDS that it needs and
 runs the tone transient at tt, printing its gain and residue:
@@ -221,9 +385,10 @@ runs the tone transient at tt, printing its gain and residue:
 make
 ```
 
-The tests build every GDS from its script, then run the unit tests, the
-model's testbench, the project's own layout rules and the sign-off of every
-configuration in `signoff/`:
+The tests build every GDS from its script and the controller's gate
+netlists from its RTL, then run the unit tests, the model's testbench, the
+project's own layout rules and the sign-off of every configuration in
+`signoff/`, the array's last:
 
 ```
 make test
@@ -232,14 +397,14 @@ make test
 `.ci/run` installs the Debian packages that the project runs or imports
 (make, python3-pytest, and python3-matplotlib with python3-numpy and
 python3-pil for the datasheet plot script and its tests), checks that the
-EDA tools and the kit are on the machine, and calls `make test`.
+EDA tools (Yosys and Icarus among them) and the kit are on the machine, and
+calls `make test`.
 
-`.ci/run` on a clean clone took 828 s of wall time and 4,191 s of CPU time
-(70 minutes) on an 8-core machine, measured with `/usr/bin/time` around the
-whole script.
+@CITIME@
 
 The other targets are listed in the following table. None of them runs in
-CI.
+CI on its own; `make test` builds the two netlists, and the sign-off runs the
+benches that the table names.
 
 | Target | Runs |
 |---|---|
@@ -254,6 +419,11 @@ CI.
 | `make model-test` | the model's self-checking testbench in Icarus (also part of `make test`) |
 | `make datasheet` | the linearity, recovery and curve benches at the three corners, then the datasheet plots |
 | `make datasheet-plots` | the datasheet plots from runs already in `build/sheet` |
+| `make scan-netlist` | the controller mapped by Yosys and typed out as a SPICE subcircuit of the kit's cells, in `build/scan/` (also part of `make test`) |
+| `make scan-cosim` | the controller's core for d_cosim and its output cells as transistors, in `build/scan/` (also part of `make test`) |
+| `make scan-bench` | the controller's self-checking Icarus bench around ten instances of the channel model (the `scan_bench` bench) |
+| `make scan-reset` | the controller's reset test in Icarus (the `scan_reset` bench) |
+| `make scan-gates` | the `scan_gates` bench at the three corners (its slow_cold run stops on a clock edge) |
 
 `make test` needs `signoff`, the project's sign-off command, which is
 installed on the machine and is not part of this project. Its last line is
@@ -261,7 +431,7 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, the one list of what
 is not met or not built yet.
 
-## 5. Departures from the specification's device list
+## 6. Departures from the specification's device list
 
 The specification names sg13_lv devices and cap_cmim. The following devices
 are thick-oxide instead, each for the reason given.
@@ -283,7 +453,7 @@ The CMFB is instantiated beside the OTA in `trefa_channel`, and VCMFB is a
 port of both, so that the loop bench can open the common-mode loop at the
 CMFB output.
 
-## 6. Documents
+## 7. Documents
 
 - `doc/datasheet.rst`: the channel's datasheet.
 - `doc/design_review.rst`: findings of the plan review and the runs that cover them.
@@ -291,7 +461,7 @@ CMFB output.
 - `doc/crossings.rst`: the channel at the crossings of the specification's ranges.
 - `doc/hpsel_ratios.rst`: the lower-corner codes and the attempts on their ratios.
 
-## 7. Regenerating the datasheet
+## 8. Regenerating the datasheet
 
 The datasheet's plots and the figures of its sections 7 to 11 come from runs
 outside CI. The plots need matplotlib for `/usr/bin/python3` (Debian's
