@@ -132,7 +132,7 @@ unit:
 # its rows are simulated on every drawn block.
 BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
 
-signoff: pending layout $(SCAN_NETLIST) scan-cosim
+signoff: pending layout scan-netlist scan-cosim
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(ARRAY_CONFIG)

@@ -322,4 +322,4 @@ and the controller's output cells from their schematics.
      - A pair that only loses its tail drains its common-source charge into the shared nodes and pulls the next sample about -50 dB toward the previous channel; the reference electrode's Rs adds crosstalk that a step read 2.3 ms later cannot see.
      - medium
      - Each pair sits on the shared tail and reaches the shared nodes through two thick-oxide drain switches; a deselected pair has its drains cut. Crosstalk of one aggressor is a row of the project's own, in the transient and by .ac.
-     - ``muxbuf_pull`` at tt: -102.3 dB. ``muxbuf_leak``: a deselected pair leaks 0.0012 pA at tt and 0.100 pA at fast_hot. ``array_xtalk`` at tt: -69.37 dB at 200 Hz and -77.26 dB at 50 Hz from one aggressor, met; nine in phase -51.62 dB, reported. ``array_scan``, channel 0 stepped alone: -58.67 dB at tt, @SC_X@ dB at slow_cold and -51.43 dB at fast_hot, missed and open: every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every channel and falling over about a millisecond, which the buffer's own pull does not explain.
+     - ``muxbuf_pull`` at tt: -102.3 dB. ``muxbuf_leak``: a deselected pair leaks 0.0012 pA at tt and 0.100 pA at fast_hot. ``array_xtalk`` at tt: -69.37 dB at 200 Hz and -77.26 dB at 50 Hz from one aggressor, met; nine in phase -51.62 dB, reported. ``array_scan``, channel 0 stepped alone: -58.67 dB at tt, -58.82 dB at slow_cold and -51.43 dB at fast_hot, missed and open: every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every channel and falling over about a millisecond, which the buffer's own pull does not explain.

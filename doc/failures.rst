@@ -561,3 +561,15 @@ steps then stopped as SETTLE fell over 10 us; SETTLE now falls over 100 us.
 A truncation tolerance of 70 changed nothing (292 s). KLU is kept out of
 ``array_cmrr``: its operating point at a relative tolerance of 1e-3 gave a
 nominal CMRR of 82.7 dB with KLU against 84.9 dB without.
+
+59. The controller's netlist missing on a clean clone
+=====================================================
+
+On a clean clone, ``make test`` built the controller's core for d_cosim but
+not its gate netlist as transistors, so every array bench that includes it
+(array_cmrr, array_xtalk, array_noise and scan_gates) failed with a missing
+include, while the runs in a working tree, which held the netlist from an
+earlier build, passed. The sign-off target named the netlist by a variable
+defined further down the Makefile, which make expands to nothing when it
+reads a rule's prerequisites. The target now names the phony target
+``scan-netlist``.

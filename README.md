@@ -301,10 +301,10 @@ of the step for settling, pA for leakage, nA for currents.
 
 | Figure | Limit | slow_cold | fast_hot |
 |---|---|---|---|
-| Gain of the weakest channel | at least 38.5 | @SC_MIN@ | 39.38 |
-| Gain of the strongest channel | at most 40.5 | @SC_MAX@ | 39.45 |
-| Power over the scanned frame (judged at tt only) | at most 5000 | @SC_P@ | 4146 |
-| Multiplexer crosstalk, channel 0 stepped alone | at most -60 | @SC_X@, missed | -51.43, missed |
+| Gain of the weakest channel | at least 38.5 | 39.45 | 39.38 |
+| Gain of the strongest channel | at most 40.5 | 39.50 | 39.45 |
+| Power over the scanned frame (judged at tt only) | at most 5000 | 3453 | 4146 |
+| Multiplexer crosstalk, channel 0 stepped alone | at most -60 | -58.82, missed | -51.43, missed |
 
 The gain rows hold at both corners. The multiplexer crosstalk misses at
 every corner and stands in `signoff/pending`. After channel 0 steps alone,
