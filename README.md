@@ -374,7 +374,29 @@ neighbouring wires is not estimated.
 
 ### 4.4 Run time
 
-@RUNTIME@
+The CPU time of each array bench at each corner, from the `Total analysis
+time` that each deck prints, in the `signoff run signoff/trefa_array.toml`
+of the CI run below (seconds; array_cmrr gives the range over its five
+samples, each a run of its own):
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| array_scan | 678 | 612 | 686 |
+| array_cmrr, each of 5 samples | 177 to 199 | 1,108 to 1,208 | 92 to 109 |
+| array_xtalk | 117 | 378 | 78 |
+| array_noise | 61 | 218 | 45 |
+| scan_gates | 378 | 41 (stopped on a clock edge) | 395 |
+
+The buffer's benches print no CPU time; in the same run, from the times
+of their files, muxbuf_gain took 11 to 17 s of wall time a corner,
+muxbuf_pull 28 to 30 s and muxbuf_settle 79 to 92 s. Together the timed
+array benches took 10,889 s (181 minutes), of which array_cmrr at
+slow_cold took 5,757 s: each of its samples solves two operating points at
+a relative tolerance of 1e-3, each about ten minutes at 0 C. A 2.05 ms
+slice of `array_scan` at first order (0.55 ms of it scanned) took 1,273 s
+for 9,465 timepoints, and the whole bench at first order did not finish
+within 60 minutes at any corner (TREFA design notes, section 58); at
+second order with KLU it takes about 11 minutes a corner.
 
 ## 5. Use
 
@@ -400,7 +422,13 @@ python3-pil for the datasheet plot script and its tests), checks that the
 EDA tools (Yosys and Icarus among them) and the kit are on the machine, and
 calls `make test`.
 
-@CITIME@
+`.ci/run` on a clean clone with an empty HOME took 2,397 s of wall time
+(40 minutes) and 15,569 s of CPU time (259 minutes) on an 8-core machine,
+measured with `/usr/bin/time` around the whole script; 181 of those CPU
+minutes are the array's benches (section 4.4). That is over CI's aim of 30
+minutes on 8 cores and about 200 CPU minutes, and a 2-core machine would
+need about 130 minutes, past CI's 120-minute cut. It stands open in
+`signoff/pending` (key `ci_time`).
 
 The other targets are listed in the following table. None of them runs in
 CI on its own; `make test` builds the two netlists, and the sign-off runs the
