@@ -573,3 +573,20 @@ earlier build, passed. The sign-off target named the netlist by a variable
 defined further down the Makefile, which make expands to nothing when it
 reads a rule's prerequisites. The target now names the phony target
 ``scan-netlist``.
+
+60. CI time with the array
+==========================
+
+With the array's configuration, ``.ci/run`` on a clean clone took 40
+minutes of wall time and 259 CPU minutes on 8 cores, against an aim of 30
+minutes and about 200 CPU minutes; on 2 cores it would pass the 120-minute
+cut. ``array_cmrr`` at slow_cold took 96 of those minutes: each of its five
+samples solves the array's operating point twice, at a relative tolerance
+of 1e-3, by dynamic gmin stepping, about ten minutes each. One attempt is
+recorded. KLU found one nominal operating point at slow_cold in 33 s
+against 194 s, and the five samples at slow_cold in 211 to 232 s each
+(worst 81.03 dB), but at tt two of the five samples lost their operating
+point with KLU (gmin stepping and source stepping failed, and the
+transient fallback ran past 11 minutes), and KLU moved the nominal tt
+figure from 84.92 to 82.74 dB. The bench keeps the default solver, and the
+CI time stays open.
