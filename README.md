@@ -306,6 +306,13 @@ of the step for settling, pA for leakage, nA for currents.
 | Power over the scanned frame (judged at tt only) | at most 5000 | 3453 | 4146 |
 | Multiplexer crosstalk, channel 0 stepped alone | at most -60 | -58.82, missed | -51.43, missed |
 
+In CI's `signoff run signoff/trefa_array.toml` (section 5), on the same
+design, the other rows at slow_cold and fast_hot are all met: CMRR 82.98 and
+83.41 dB (worst of 5 samples), noise 4.09 and 4.87 uVrms, one-aggressor
+crosstalk -71.99 and -67.42 dB, buffer settling at most 0.0055% and 0.019%
+of the step (first round 0.0055% and 0.019%), buffer gain error 0.00071
+and 0.0031 dB, and pull of the previous channel -103.1 dB at both.
+
 The gain rows hold at both corners. The multiplexer crosstalk misses at
 every corner and stands in `signoff/pending`. After channel 0 steps alone,
 every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every
