@@ -309,8 +309,8 @@ of the step for settling, pA for leakage, nA for currents.
 In CI's `signoff run signoff/trefa_array.toml` (section 5), on the same
 design, the other rows at slow_cold and fast_hot are all met: CMRR 82.98 and
 83.41 dB (worst of 5 samples), noise 4.09 and 4.87 uVrms, one-aggressor
-crosstalk -71.99 and -67.42 dB, buffer settling at most 0.0055% and 0.019%
-of the step (first round 0.0055% and 0.019%), buffer gain error 0.00071
+crosstalk -71.99 and -67.42 dB, buffer settling at most 0.0054% and 0.0195%
+of the step (first round 0.0055% and 0.0193%), buffer gain error 0.00071
 and 0.0031 dB, and pull of the previous channel -103.1 dB at both.
 
 The gain rows hold at both corners. The multiplexer crosstalk misses at
