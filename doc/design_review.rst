@@ -295,7 +295,8 @@ but names no devices, so its shares are not taken.
 The array's plan was reviewed with the channel's drawing plan (section 4),
 and three findings concern the array. Each is kept below with its fix and
 the runs that cover it. Every run is ``signoff sim
-signoff/trefa_array.toml BENCH --corner CORNER``, with the channels' five
+signoff/trefa_array.toml BENCH --corner CORNER`` unless CI's ``signoff
+run`` is named, with the channels' five
 leaf blocks simulated from their extraction and the distributor, the buffer
 and the controller's output cells from their schematics.
 
