@@ -104,12 +104,12 @@ export KLAYOUT_PATH
 
 layout: $(GDS)
 
-$(CORE_GDS) &: layout/trefa_core.py
+$(CORE_GDS) &: layout/trefa_core.py layout/primitives.py
 	klayout -zz -r layout/trefa_core.py
 
 # Each block's script reads its sizes or unit counts from its netlist, so a
 # change to the netlist redraws the block.
-build/gds/%.gds: layout/%.py spice/%.spice
+build/gds/%.gds: layout/%.py spice/%.spice layout/primitives.py
 	klayout -zz -r layout/$*.py
 
 rules: layout

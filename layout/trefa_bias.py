@@ -11,12 +11,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from primitives import label, new_layout, pcell, polycon, rect, um, via, wire  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "trefa_bias.spice"
 OUT = ROOT / "build" / "gds"
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-         "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-         "Metal3": (30, 0)}
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
@@ -31,7 +31,7 @@ GAP   = 0.5     # bottom to top device
 TRACK = 0.8     # Metal2 track pitch
 LANE  = 2.8     # gate tab and gate line beside each column
 
-db = ly = top = None
+ly = top = None
 
 
 class NetlistError(Exception):
@@ -200,42 +200,6 @@ def plan(devices):
 
 
 # ============================================================================
-# Drawing helpers
-# ============================================================================
-def um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
-
-
-def pcell(name, x, y, rot=0, **params):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, x, y)))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*LAYER[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def wire(layer, x1, y1, x2, y2, w):
-    rect(layer, min(x1, x2) - w / 2, min(y1, y2) - w / 2, max(x1, x2) + w / 2, max(y1, y2) + w / 2)
-
-
-def via(x, y, lo, hi):
-    for n in range(lo, hi + 1):
-        rect(f"Metal{n}", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-        if n < hi:
-            rect(f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def polycon(x, y):
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("Metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
-def label(text, metal, x, y):
-    top.shapes(ly.layer(LAYER[metal][0], 25)).insert(db.DText(text, x, y))
-
-
-# ============================================================================
 # One row of columns between two ties
 # ============================================================================
 def draw_row(columns, x0, y0, extra=()):
@@ -275,14 +239,14 @@ def draw_row(columns, x0, y0, extra=()):
     # Ties, joined at both ends
     kind = "ntap1" if pmos else "ptap1"
     for y_at in (y0, y_tie):
-        pcell(kind, x0 - 1.0, y_at, w=um(x_end - x0 + 2.0), l="1u")
+        pcell(top, kind, x0 - 1.0, y_at, w=um(x_end - x0 + 2.0), l="1u")
     for x_at in (x0 - 0.55, x_end + 0.55):
-        wire("Metal1", x_at, y0 + 0.5, x_at, y_tie + 0.5, 0.4)
+        wire(top, "Metal1", x_at, y0 + 0.5, x_at, y_tie + 0.5, 0.4)
     if pmos:
-        rect("NWell", x0 - 2.0, y0 - 1.0, x_end + 2.0, y_tie + 2.0)
-        rect("pSD", x0 - 0.45, y - 0.45, x_end + 0.2, y + head + 0.45)
+        rect(top, "NWell", x0 - 2.0, y0 - 1.0, x_end + 2.0, y_tie + 2.0)
+        rect(top, "pSD", x0 - 0.45, y - 0.45, x_end + 0.2, y + head + 0.45)
     if thick:
-        rect("ThickGateOx", x0 - 2.0, y0 - 1.0, x_end + 2.0, y_tie + 2.0)
+        rect(top, "ThickGateOx", x0 - 2.0, y0 - 1.0, x_end + 2.0, y_tie + 2.0)
 
     for x, column in zip(xs, columns):
         w, lb, lt = column["w"], column["lb"], column["lt"]
@@ -291,49 +255,49 @@ def draw_row(columns, x0, y0, extra=()):
         yt = y + lb + 0.68 + GAP
         y_drain = (yt + lt if lt else y + lb) + 0.53
 
-        pcell(name, x + w, y, 90, w=um(w), l=um(lb), ng="1")
-        rect("Metal1", x, y0 + 0.5, x + w, y + 0.23)            # source on the tie
+        pcell(top, name, x + w, y, 90, w=um(w), l=um(lb), ng="1")
+        rect(top, "Metal1", x, y0 + 0.5, x + w, y + 0.23)       # source on the tie
         ybm = y + 0.34 + lb / 2
         tabs = [ybm]
         if lt:
-            pcell(name, x + w, yt, 90, w=um(w), l=um(lt), ng="1")
+            pcell(top, name, x + w, yt, 90, w=um(w), l=um(lt), ng="1")
             tabs.append(yt + 0.34 + lt / 2)
         for y_tab in tabs:
-            rect("GatPoly", x + w + 0.10, y_tab - 0.2, x + w + 2.18, y_tab + 0.2)
-            polycon(gx, y_tab)
+            rect(top, "GatPoly", x + w + 0.10, y_tab - 0.2, x + w + 2.18, y_tab + 0.2)
+            polycon(top, gx, y_tab)
 
         y_plate = track[("mid", column["mid"])] - 0.3 if lt and not column["dummy"] else y + lb + 0.45
         if lt:
-            rect("Metal1", x, y_plate, x + w, yt + 0.23)        # bottom drain to top source
+            rect(top, "Metal1", x, y_plate, x + w, yt + 0.23)   # bottom drain to top source
 
         if column["dummy"]:                                     # every terminal on the tie
-            wire("Metal1", gx, y0 + 0.5, gx, y_drain, 0.26)
-            rect("Metal1", x + w - 0.1, y_drain - 0.08, gx + 0.13, y_drain + 0.08)
+            wire(top, "Metal1", gx, y0 + 0.5, gx, y_drain, 0.26)
+            rect(top, "Metal1", x + w - 0.1, y_drain - 0.08, gx + 0.13, y_drain + 0.08)
             if lt:
-                rect("Metal1", x + w - 0.1, y + lb + 0.45, gx + 0.13, y + lb + 0.61)
+                rect(top, "Metal1", x + w - 0.1, y + lb + 0.45, gx + 0.13, y + lb + 0.61)
             continue
 
         gate, out = column["gate"], column["out"]
         reach = [*tabs]
         if ("gate", gate) in track:
             reach.append(track[("gate", gate)])
-            via(gx, track[("gate", gate)], 1, 2)
+            via(top, gx, track[("gate", gate)], 1, 2)
         if gate == out:                                         # diode: gate line onto the drain
             reach.append(y_drain)
-            rect("Metal1", x + w - 0.1, y_drain - 0.08, gx + 0.13, y_drain + 0.08)
-        wire("Metal1", gx, min(reach), gx, max(reach), 0.26)
+            rect(top, "Metal1", x + w - 0.1, y_drain - 0.08, gx + 0.13, y_drain + 0.08)
+        wire(top, "Metal1", gx, min(reach), gx, max(reach), 0.26)
         if lt:
-            via(x + w / 2, track[("mid", column["mid"])], 1, 2)
-        wire("Metal1", x + w / 2, y_drain - 0.08, x + w / 2, track[("out", out)], 0.28)
-        via(x + w / 2, track[("out", out)], 1, 2)
+            via(top, x + w / 2, track[("mid", column["mid"])], 1, 2)
+        wire(top, "Metal1", x + w / 2, y_drain - 0.08, x + w / 2, track[("out", out)], 0.28)
+        via(top, x + w / 2, track[("out", out)], 1, 2)
 
     for (role, net), y_at in track.items():
         if role == "mid":
             spots = [x + column["w"] / 2 for x, column in zip(xs, columns)
                      if column["mid"] == net and not column["dummy"]]
-            wire("Metal2", min(spots), y_at, max(spots), y_at, 0.44)
+            wire(top, "Metal2", min(spots), y_at, max(spots), y_at, 0.44)
         else:
-            wire("Metal2", x0 - 1.5, y_at, x_end + 1.5, y_at, 0.44)
+            wire(top, "Metal2", x0 - 1.5, y_at, x_end + 1.5, y_at, 0.44)
 
     nets = {net: y_at for (role, net), y_at in track.items() if role != "mid"}
     return dict(track=nets, tie=tie, ties=(y0 + 0.5, y_tie + 0.5), x=(x0 - 1.5, x_end + 1.5),
@@ -344,8 +308,7 @@ def draw_row(columns, x0, y0, extra=()):
 # trefa_bias
 # ============================================================================
 def main():
-    global db, ly, top
-    import klayout.db as db
+    global ly, top
 
     try:
         ports, devices = read_netlist()
@@ -353,10 +316,7 @@ def main():
     except NetlistError as error:
         sys.exit(f"trefa_bias.py: {error}")
 
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    top = ly.create_cell("trefa_bias")
+    ly, top = new_layout("trefa_bias")
 
     # Nets of more than one row; those that the sinks lack get a track of
     # their own in the sinks' output channel
@@ -380,7 +340,7 @@ def main():
     drawn = [bottom, left, middle, high]
     x_cell = max(row["box"][2] for row in drawn)
     for net, y_at in bottom["track"].items():
-        wire("Metal2", bottom["x"][1], y_at, x_cell, y_at, 0.44)
+        wire(top, "Metal2", bottom["x"][1], y_at, x_cell, y_at, 0.44)
 
     # Metal3 risers from each upper row down to the channel or the sinks' tie.
     # The replica's risers start from its right end, clear of those of the
@@ -396,18 +356,18 @@ def main():
                 continue
             ends.append(channel[net])
             for y_at, lo in ends:
-                via(x_at, y_at, lo, 3)
+                via(top, x_at, y_at, lo, 3)
             heights = [y_at for y_at, _ in ends]
-            wire("Metal3", x_at, min(heights), x_at, max(heights), 0.4)
+            wire(top, "Metal3", x_at, min(heights), x_at, max(heights), 0.4)
             x_at += step
 
     # Port labels
     for port in ports:
         ties = [row for row in drawn if row["tie"] == port]
         if port in bottom["track"]:
-            label(port, "Metal2", bottom["x"][0] + 0.3, bottom["track"][port])
+            label(top, port, "Metal2", bottom["x"][0] + 0.3, bottom["track"][port])
         elif ties:
-            label(port, "Metal1", ties[0]["x"][0] + 3.0, ties[0]["ties"][0])
+            label(top, port, "Metal1", ties[0]["x"][0] + 3.0, ties[0]["ties"][0])
         else:
             sys.exit(f"trefa_bias.py: port {port} is on no channel track or tie")
 

@@ -22,6 +22,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from primitives import LAYER, label, new_layout, place, rect, um, variant  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "trefa_caps.spice"
 OUT = ROOT / "build" / "gds"
@@ -142,44 +145,25 @@ def plan(counts):
 # ============================================================================
 # Drawing
 # ============================================================================
-LAYER = {"Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-         "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
 GAP = 0.7          # Metal5 plate to plate, over M5.f's 0.6
 BRIDGE = 2.0       # half width of a TopMetal1 join between two plates
 IN_BUS = (3.0, 6.0)
 OUT_BUS = (8.0, 11.0)
 
 
-def um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
-
-
 def draw(counts, size):
-    import klayout.db as db
-
     w, l = size
     nc, nr, row_f, inner = plan(counts)
     NC, NR = nc + 2, nr + 2
     px, py = w + 1.2 + GAP, l + 1.2 + GAP          # Metal5 encloses MIM by 0.6
     XR, YT = NC * px, NR * py
 
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    top = ly.create_cell(CELL)
-    unit = ly.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)})
-    if unit is None:
-        raise NetlistError("the kit's cmim PCell can't be made (is KLAYOUT_PATH set to the kit?)")
+    ly, top = new_layout(CELL)
+    unit = variant(ly, "cmim", w=um(w), l=um(l))
     plate = unit.dbbox_per_layer(ly.layer(*LAYER["TopMetal1"]))
     tx, ty = plate.width() / 2, plate.height() / 2      # top plate half sizes
     if tx < 5.5:
         raise NetlistError(f"a {w} um unit leaves no room for a Cf spine beside its bypass")
-
-    def rect(layer, x1, y1, x2, y2):
-        top.shapes(ly.layer(*LAYER[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(text, layer, x, y):
-        top.shapes(ly.layer(LAYER[layer][0], 25)).insert(db.DText(text, x, y))
 
     def xc(i):
         return (i + 0.5) * px
@@ -192,7 +176,7 @@ def draw(counts, size):
             for b in range(ny):
                 cx = x + (a - (nx - 1) / 2) * pitch
                 cy = y + (b - (ny - 1) / 2) * pitch
-                rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+                rect(top, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
     # Every full column: its side, its slot kinds bottom to top, and whether
     # its input net leaves at the top (P) or the bottom (N).
@@ -208,7 +192,7 @@ def draw(counts, size):
         x = xc(i)
         leaves_top = s == "p"
         for j, k in enumerate(kinds):
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x - w / 2, yc(j) - l / 2)))
+            place(top, unit, x - w / 2, yc(j) - l / 2)
         # Runs of equal plates: dummies alone, or the active units
         runs = []
         for j, k in enumerate(kinds):
@@ -218,7 +202,7 @@ def draw(counts, size):
             else:
                 runs.append([group, j, j])
         for group, j0, j1 in runs:
-            rect("Metal5", x - w / 2 - 0.6, yc(j0) - l / 2 - 0.6, x + w / 2 + 0.6, yc(j1) + l / 2 + 0.6)
+            rect(top, "Metal5", x - w / 2 - 0.6, yc(j0) - l / 2 - 0.6, x + w / 2 + 0.6, yc(j1) + l / 2 + 0.6)
             if group == "a":
                 g_cols[s].append(i)
                 continue
@@ -228,21 +212,21 @@ def draw(counts, size):
                 raise NetlistError(f"dummy run inside column {i} has no outer end")
             outer = +1 if j1 == NR - 1 and (leaves_top or j0 > 0) else -1
             edge = YT if outer > 0 else 0.0
-            rect("Metal5", x - BRIDGE, edge - outer * 0.5, x + BRIDGE, edge + outer * 0.9)
+            rect(top, "Metal5", x - BRIDGE, edge - outer * 0.5, x + BRIDGE, edge + outer * 0.9)
             cuts("TopVia1", x, edge + outer * 0.41, 0.42, 2, 1, 1.2)
-            rect("TopMetal1", x - BRIDGE, edge - outer * (py / 2 - ty + 0.1), x + BRIDGE, edge + outer * 1.1)
+            rect(top, "TopMetal1", x - BRIDGE, edge - outer * (py / 2 - ty + 0.1), x + BRIDGE, edge + outer * 1.1)
         # TopMetal1 joins between neighbouring plates on the input net
         for j in range(NR - 1):
             if kinds[j] != "f" and kinds[j + 1] != "f":
-                rect("TopMetal1", x - BRIDGE, yc(j) + ty - 0.1, x + BRIDGE, yc(j + 1) - ty + 0.1)
+                rect(top, "TopMetal1", x - BRIDGE, yc(j) + ty - 0.1, x + BRIDGE, yc(j + 1) - ty + 0.1)
         # The input net leaves the column at one end onto its bus.
         end = NR - 1 if leaves_top else 0
         if kinds[end] == "f":
             raise NetlistError(f"column {i} ends on a Cf unit")
         if leaves_top:
-            rect("TopMetal1", x - BRIDGE, yc(end) + ty - 0.1, x + BRIDGE, YT + IN_BUS[0] + 1.0)
+            rect(top, "TopMetal1", x - BRIDGE, yc(end) + ty - 0.1, x + BRIDGE, YT + IN_BUS[0] + 1.0)
         else:
-            rect("TopMetal1", x - BRIDGE, yc(end) - ty + 0.1, x + BRIDGE, -IN_BUS[0] - 1.0)
+            rect(top, "TopMetal1", x - BRIDGE, yc(end) - ty + 0.1, x + BRIDGE, -IN_BUS[0] - 1.0)
         spans[s].append(x)
         # Cf units: the output spine and the input bypass
         rows_f = [j for j, k in enumerate(kinds) if k == "f"]
@@ -250,28 +234,28 @@ def draw(counts, size):
             if kinds[j - 1] == "f" or kinds[j + 1] == "f":
                 raise NetlistError(f"Cf units touch in column {i}")
             xb = x + tx - 1.47
-            rect("TopMetal2", xb - 1.0, yc(j - 1) - 2.0, xb + 1.0, yc(j + 1) + 2.0)
+            rect(top, "TopMetal2", xb - 1.0, yc(j - 1) - 2.0, xb + 1.0, yc(j + 1) + 2.0)
             for jj in (j - 1, j + 1):
                 cuts("TopVia2", xb, yc(jj), 0.9, 1, 2, 2.0)
             cuts("TopVia2", x, yc(j), 0.9, 1, 2, 2.0)
         if rows_f:
             if s == "p":        # OUTN from the bottom bus
-                rect("TopMetal2", x - 1.0, -OUT_BUS[0] - 0.5, x + 1.0, yc(max(rows_f)) + 2.0)
+                rect(top, "TopMetal2", x - 1.0, -OUT_BUS[0] - 0.5, x + 1.0, yc(max(rows_f)) + 2.0)
             else:               # OUTP from the top bus
-                rect("TopMetal2", x - 1.0, yc(min(rows_f)) - 2.0, x + 1.0, YT + OUT_BUS[0] + 0.5)
+                rect(top, "TopMetal2", x - 1.0, yc(min(rows_f)) - 2.0, x + 1.0, YT + OUT_BUS[0] + 0.5)
             spines[s].append(x)
 
     # Input buses: INP above the array, INN below, both labelled at the left
-    rect("TopMetal1", 0.0, YT + IN_BUS[0], max(spans["p"]) + BRIDGE, YT + IN_BUS[1])
-    rect("TopMetal1", 0.0, -IN_BUS[0], max(spans["n"]) + BRIDGE, -IN_BUS[1])
-    label("INP", "TopMetal1", 1.0, YT + sum(IN_BUS) / 2)
-    label("INN", "TopMetal1", 1.0, -sum(IN_BUS) / 2)
+    rect(top, "TopMetal1", 0.0, YT + IN_BUS[0], max(spans["p"]) + BRIDGE, YT + IN_BUS[1])
+    rect(top, "TopMetal1", 0.0, -IN_BUS[0], max(spans["n"]) + BRIDGE, -IN_BUS[1])
+    label(top, "INP", "TopMetal1", 1.0, YT + sum(IN_BUS) / 2)
+    label(top, "INN", "TopMetal1", 1.0, -sum(IN_BUS) / 2)
 
     # Output buses: OUTP above, OUTN below, labelled at the right
-    rect("TopMetal2", min(spines["n"]) - 1.0, YT + OUT_BUS[0], XR, YT + OUT_BUS[1])
-    rect("TopMetal2", min(spines["p"]) - 1.0, -OUT_BUS[0], XR, -OUT_BUS[1])
-    label("OUTP", "TopMetal2", XR - 1.5, YT + sum(OUT_BUS) / 2)
-    label("OUTN", "TopMetal2", XR - 1.5, -sum(OUT_BUS) / 2)
+    rect(top, "TopMetal2", min(spines["n"]) - 1.0, YT + OUT_BUS[0], XR, YT + OUT_BUS[1])
+    rect(top, "TopMetal2", min(spines["p"]) - 1.0, -OUT_BUS[0], XR, -OUT_BUS[1])
+    label(top, "OUTP", "TopMetal2", XR - 1.5, YT + sum(OUT_BUS) / 2)
+    label(top, "OUTN", "TopMetal2", XR - 1.5, -sum(OUT_BUS) / 2)
 
     # GP and GN in Metal4 along the two plate gaps of the Cf row, each
     # reaching up to its own side's strips through one row of Via4 in the gap,
@@ -280,10 +264,10 @@ def draw(counts, size):
     jf = row_f + 1
     for s, y in (("p", yc(jf) + py / 2), ("n", yc(jf) - py / 2)):
         xs = [xc(i) for i in g_cols[s]]
-        rect("Metal4", min(xs) - w / 2, y - 1.0, XR, y + 1.0)
+        rect(top, "Metal4", min(xs) - w / 2, y - 1.0, XR, y + 1.0)
         for x in xs:
             cuts("Via4", x, y, 0.19, 21, 1, 0.5)
-        label(SIDE[s]["g"], "Metal4", XR - 1.0, y)
+        label(top, SIDE[s]["g"], "Metal4", XR - 1.0, y)
 
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / f"{CELL}.gds"

@@ -12,6 +12,9 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from primitives import label, new_layout, pcell, place, polycon, rect, um, via, wire  # noqa: E402
+
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "trefa_pseudores.spice"
 OUT     = ROOT / "build" / "gds"
@@ -118,46 +121,12 @@ def device(devices, name, model):
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-         "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-         "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
-db = ly = top = target = None
+ly = top = None
 
 
-def um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
-
-
-def pcell(name, x, y, **params):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def rect(layer, x1, y1, x2, y2, cell=None):
-    (cell or target).shapes(ly.layer(*LAYER[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def wire(layer, x1, y1, x2, y2, w, cell=None):
-    """A straight wire between two points, w wide, ending w/2 past each."""
-    rect(layer, min(x1, x2) - w / 2, min(y1, y2) - w / 2, max(x1, x2) + w / 2, max(y1, y2) + w / 2, cell)
-
-
-def via(x, y, lo, hi, cell=None):
-    """One cut per level from Metal<lo> to Metal<hi>, with a 0.38 um pad on each metal."""
-    for n in range(lo, hi + 1):
-        rect(f"Metal{n}", x - 0.19, y - 0.19, x + 0.19, y + 0.19, cell)
-        if n < hi:
-            rect(f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095, cell)
-
-
-def polycon(x, y):
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("Metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
-def label(text, metal, x, y):
-    top.shapes(ly.layer(LAYER[metal][0], 25)).insert(db.DText(text, x, y))
+def padded_polycon(cell, x, y):
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    polycon(cell, x, y)
 
 
 # ============================================================================
@@ -186,14 +155,12 @@ class Row:
 
     def mos(self, dev, gap=GAP):
         """One device, gates joined above the Activ."""
-        global target
-        target = self.cell
         ng, width = fingers(dev), span(dev)
         finger, pitch = dev.w / ng, dev.l + 0.38
         x = self.x
-        pcell(MOS_MODELS[dev.model], x, 0.0, w=um(dev.w), l=um(dev.l), ng=str(ng))
-        rect("GatPoly", x + 0.34, finger + 0.10, x + width - 0.34, finger + 0.56)
-        polycon(x + 0.34 + dev.l / 2, finger + 0.33)
+        pcell(self.cell, MOS_MODELS[dev.model], x, 0.0, w=um(dev.w), l=um(dev.l), ng=str(ng))
+        rect(self.cell, "GatPoly", x + 0.34, finger + 0.10, x + width - 0.34, finger + 0.56)
+        padded_polycon(self.cell, x + 0.34 + dev.l / 2, finger + 0.33)
         self.up.append((x + 0.34 + dev.l / 2, finger + 0.33, dev.nets[1]))
         for i in range(ng + 1):
             self.down.append((x + 0.15 + i * pitch, 0.2, dev.nets[2] if i % 2 == 0 else dev.nets[0]))
@@ -202,9 +169,7 @@ class Row:
         return x, x + width, finger
 
     def tie(self, net, kind="ptap1", gap=GAP):
-        global target
-        target = self.cell
-        pcell(kind, self.x, 0.0, w="1u", l="1u")
+        pcell(self.cell, kind, self.x, 0.0, w="1u", l="1u")
         self.down.append((self.x + 0.5, 0.5, net))
         self.last_tie = self.x
         self.x += 1.0 + gap
@@ -221,30 +186,27 @@ class Row:
     def well(self, net, devices):
         """PMOS devices in one n-well on net, with a tie at its right end and
         between devices where a run would pass TIE_EVERY (LU.a)."""
-        global target
         start = first = self.x
         self.last_tie = start - (TIE_EVERY - TIE_REACH)
         tallest, end = 1.0, start
         for dev in devices:
             if end > first and self.x + span(dev) - self.last_tie > TIE_EVERY:
-                target = self.cell
-                rect("pSD", first - 0.18, -0.4, end + 0.18, tallest + 0.4)
+                rect(self.cell, "pSD", first - 0.18, -0.4, end + 0.18, tallest + 0.4)
                 self.x = end + 0.8
                 self.tie(net, "ntap1", gap=0.8)
                 first = self.x
             _, end, finger = self.mos(dev)
             tallest = max(tallest, finger)
-        target = self.cell
-        rect("pSD", first - 0.18, -0.4, end + 0.18, tallest + 0.4)
+        rect(self.cell, "pSD", first - 0.18, -0.4, end + 0.18, tallest + 0.4)
         self.x = end + 0.8
         self.tie(net, "ntap1", gap=WELL_GAP)
         right = self.x - WELL_GAP + 0.62
-        rect("NWell", start - 0.62, -0.62, right, tallest + 0.62)
+        rect(self.cell, "NWell", start - 0.62, -0.62, right, tallest + 0.62)
         self.top = max(self.top, tallest + 0.62)
         return start - 0.62, right, tallest + 1.24
 
     def close(self):
-        rect("ThickGateOx", -1.0, self.bottom - 0.4, self.x + 0.4, self.top + 0.4, self.cell)
+        rect(self.cell, "ThickGateOx", -1.0, self.bottom - 0.4, self.x + 0.4, self.top + 0.4)
         self.width = self.x - GAP
 
 
@@ -255,9 +217,7 @@ def pseudo_resistor_half(name, switch, outer, inner):
     (GP) runs above the devices and every other terminal leaves downwards,
     so the input meets no wire but its own.
     """
-    global target
     row = Row(name)
-    target = row.cell
     if (outer.w, outer.l, outer.ng) != (inner.w, inner.l, inner.ng) or outer.ng != 1:
         raise NetlistError(f"{NETLIST}: {outer.name} and {inner.name} must be equal single fingers")
     if outer.nets[1:] != inner.nets[1:]:
@@ -276,35 +236,35 @@ def pseudo_resistor_half(name, switch, outer, inner):
     # Substrate tie and settle switch, the switch level with the pair's top
     row.tie(switch.nets[3])
     xs, ys = row.x, height - switch.w
-    pcell("nmosHV", xs, ys, w=um(switch.w), l=um(switch.l), ng="1")
+    pcell(row.cell, "nmosHV", xs, ys, w=um(switch.w), l=um(switch.l), ng="1")
     s_out, s_in = xs + 0.15, xs + 0.15 + switch.l + 0.38
-    rect("GatPoly", xs + 0.34, ys - 0.56, xs + switch_width, ys - 0.10)
-    polycon(s_in, ys - 0.33)
+    rect(row.cell, "GatPoly", xs + 0.34, ys - 0.56, xs + switch_width, ys - 0.10)
+    padded_polycon(row.cell, s_in, ys - 0.33)
     row.down += [(s_out, ys + 0.2, switch.nets[2]), (s_in, ys - 0.33, switch.nets[1])]
 
     # Pair: one Activ, the middle node is the shared diffusion
     xp = xs + switch_width + 1.4
-    pcell("pmosHV", xp, 0.0, w=um(2 * outer.w), l=um(outer.l), ng="2")
+    pcell(row.cell, "pmosHV", xp, 0.0, w=um(2 * outer.w), l=um(outer.l), ng="2")
     p_in, p_out = xp + 0.15, xp + 0.15 + 2 * pitch
-    rect("GatPoly", xp + 0.34, -0.56, xp + 0.34 + pitch + outer.l, -0.10)
-    polycon(xp + 0.34 + outer.l / 2, -0.33)
+    rect(row.cell, "GatPoly", xp + 0.34, -0.56, xp + 0.34 + pitch + outer.l, -0.10)
+    padded_polycon(row.cell, xp + 0.34 + outer.l / 2, -0.33)
     row.down += [(xp + 0.34 + outer.l / 2, -0.33, gate), (p_out, 0.2, net_out)]
-    rect("pSD", xp - 0.18, -0.4, xp + pair_width + 0.18, height + 0.4)
+    rect(row.cell, "pSD", xp - 0.18, -0.4, xp + pair_width + 0.18, height + 0.4)
 
     # Input strap
     y_strap = height + 0.35
     for x in (s_in, p_in):
-        wire("Metal1", x, height - 0.2, x, y_strap, 0.28)
-    wire("Metal1", s_in, y_strap, p_in, y_strap, 0.28)
+        wire(row.cell, "Metal1", x, height - 0.2, x, y_strap, 0.28)
+    wire(row.cell, "Metal1", s_in, y_strap, p_in, y_strap, 0.28)
 
     # Well tie at the pair's top, strapped to the output column
     x_tap = xp + pair_width + 0.6
-    pcell("ntap1", x_tap, height - 1.0, w="1u", l="1u")
+    pcell(row.cell, "ntap1", x_tap, height - 1.0, w="1u", l="1u")
     for x in (p_out, x_tap + 0.5):
-        wire("Metal1", x, height - 0.2, x, y_strap, 0.28)
-    wire("Metal1", p_out, y_strap, x_tap + 0.5, y_strap, 0.28)
+        wire(row.cell, "Metal1", x, height - 0.2, x, y_strap, 0.28)
+    wire(row.cell, "Metal1", p_out, y_strap, x_tap + 0.5, y_strap, 0.28)
     row.x = x_tap + 1.62
-    rect("NWell", xp - 0.62, -0.62, row.x, height + 0.62)
+    rect(row.cell, "NWell", xp - 0.62, -0.62, row.x, height + 0.62)
     row.top = height + 0.62
     row.close()
     row.label = (net_in, (s_in + p_in) / 2, y_strap)
@@ -342,13 +302,13 @@ def channel(y_top, above, below, spine, tracks):
         found = {}
         for line in pack(terminals, spine):
             for net, low, high in line:
-                wire("Metal2", low, y, high, y, 0.3)
+                wire(top, "Metal2", low, y, high, y, 0.3)
                 found[net] = y
                 tracks.setdefault(net, []).append((low, y))
             y -= PITCH
         for x, y_terminal, net in terminals:
-            wire("Metal1", x, y_terminal, x, found[net], 0.28)
-            via(x, found[net], 1, 2)
+            wire(top, "Metal1", x, y_terminal, x, found[net], 0.28)
+            via(top, x, found[net], 1, 2)
     return y + PITCH - MARGIN
 
 
@@ -356,9 +316,8 @@ def moved(terminals, dx, dy, mirror=False):
     return [((-x if mirror else x) + dx, y + dy, net) for x, y, net in terminals]
 
 
-def place(row, dx, dy, mirror=False):
-    trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, dx, dy)
-    top.insert(db.DCellInstArray(row.cell.cell_index(), trans))
+def place_row(row, dx, dy, mirror=False):
+    place(top, row.cell, dx, dy, 180 if mirror else 0, mirror)
 
 
 # ============================================================================
@@ -369,13 +328,8 @@ PROBES = ["vsrc", "fast"]
 
 
 def draw(devices):
-    global db, ly, top, target
-    import klayout.db
-    db = klayout.db
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    top = target = ly.create_cell(CELL)
+    global ly, top
+    ly, top = new_layout(CELL)
     wells, placed = {}, set()
 
     def pick(names, model):
@@ -411,21 +365,19 @@ def draw(devices):
 
     # Timer and ramp MIMs, top plate (the first net) on TopMetal1
     mims = Row("mims")
-    target = mims.cell
     for cap in pick(["xct", "xcr1", "xcr2"], "cap_cmim"):
         x = mims.x
-        pcell("cmim", x, 0.0, w=um(cap.w), l=um(cap.l))
+        pcell(mims.cell, "cmim", x, 0.0, w=um(cap.w), l=um(cap.l))
         x_top, x_bottom, y_stack = x + 0.4 * cap.w, x + 0.6 * cap.w, cap.l + 2.2
-        rect("TopMetal1", x_top - 2.0, cap.l - 1.0, x_top + 2.0, y_stack + 1.1)
-        pcell("via_stack", x_top, y_stack, b_layer="Metal1", t_layer="TopMetal1", vn_columns=2,
+        rect(mims.cell, "TopMetal1", x_top - 2.0, cap.l - 1.0, x_top + 2.0, y_stack + 1.1)
+        pcell(mims.cell, "via_stack", x_top, y_stack, b_layer="Metal1", t_layer="TopMetal1", vn_columns=2,
               vn_rows=2, vt1_columns=2, vt1_rows=2)
-        rect("Metal5", x_bottom - 0.5, cap.l, x_bottom + 0.5, y_stack + 0.4)
-        pcell("via_stack", x_bottom, y_stack, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+        rect(mims.cell, "Metal5", x_bottom - 0.5, cap.l, x_bottom + 0.5, y_stack + 0.4)
+        pcell(mims.cell, "via_stack", x_bottom, y_stack, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
         mims.up += [(x_top, y_stack, cap.nets[0]), (x_bottom, y_stack, cap.nets[1])]
         mims.top = y_stack + 1.1
         mims.x += cap.w + 3.0
     mims.bottom = -0.6
-    target = top
     unplaced = sorted(set(devices) - placed)
     if unplaced:
         raise NetlistError(f"{NETLIST}: {', '.join(unplaced)} has no place in the drawing")
@@ -446,8 +398,8 @@ def draw(devices):
     # face each other, and their nBuLay must stand 3.2 um apart (NBL.c).
     tracks = {}
     dx_half = centre - 1.3 - halves[0].x
-    place(halves[0], dx_half, 0.0)
-    place(halves[1], 2 * centre - dx_half, 0.0, mirror=True)
+    place_row(halves[0], dx_half, 0.0)
+    place_row(halves[1], 2 * centre - dx_half, 0.0, mirror=True)
     above = moved(halves[0].down, dx_half, 0.0) + moved(halves[1].down, 2 * centre - dx_half, 0.0, True)
     y_top = halves[0].bottom
     for row in rows + [mims]:
@@ -455,29 +407,29 @@ def draw(devices):
         y_next = y_top - MARGIN - PITCH * (len(pack(above, spine)) + len(pack(row.up, spine)) - 1) - MARGIN
         dy = y_next - row.top
         channel(y_top, above, moved(row.up, dx, dy), spine, tracks)
-        place(row, dx, dy)
+        place_row(row, dx, dy)
         above = moved(row.down, dx, dy)
         y_top = dy + row.bottom
 
     # Spines
     for net, x in spine.items():
         ys = [y for _, y in tracks[net]]
-        wire("Metal3", x, min(ys), x, max(ys), 0.3)
+        wire(top, "Metal3", x, min(ys), x, max(ys), 0.3)
         for y in ys:
-            via(x, y, 2, 3)
+            via(top, x, y, 2, 3)
 
     # Labels
     for half, dx, mirror in ((halves[0], dx_half, False), (halves[1], 2 * centre - dx_half, True)):
         net, x, y = half.label
-        label(net, "Metal1", (-x if mirror else x) + dx, y)
+        label(top, net, "Metal1", (-x if mirror else x) + dx, y)
     for net in PORTS[2:] + PROBES:
         if net not in tracks:
             raise NetlistError(f"{NETLIST}: {net} reaches no device")
         if net in spine:
-            label(net, "Metal3", spine[net], max(y for _, y in tracks[net]))
+            label(top, net, "Metal3", spine[net], max(y for _, y in tracks[net]))
         else:
             low, y = tracks[net][0]
-            label(net, "Metal2", low, y)
+            label(top, net, "Metal2", low, y)
 
     OUT.mkdir(parents=True, exist_ok=True)
     ly.write(str(OUT / f"{CELL}.gds"))
