@@ -12,6 +12,7 @@ SIGNOFF    := signoff
 CORE_GDS   := build/gds/trefa_ota.gds build/gds/trefa_cmfb.gds
 BLOCKS     := trefa_caps trefa_pseudores trefa_bias
 GDS        := $(CORE_GDS) $(BLOCKS:%=build/gds/%.gds)
+CHANNEL    := build/gds/trefa_channel.gds
 CORNERS    := tt slow_cold fast_hot
 
 export PYTHON_EXE
@@ -102,7 +103,7 @@ spice/trefa_muxbuf.spice: spice/make_muxbuf.py
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: $(GDS)
+layout: $(GDS) $(CHANNEL)
 
 $(CORE_GDS) &: layout/trefa_core.py layout/primitives.py
 	klayout -zz -r layout/trefa_core.py
@@ -112,11 +113,15 @@ $(CORE_GDS) &: layout/trefa_core.py layout/primitives.py
 build/gds/%.gds: layout/%.py spice/%.spice layout/primitives.py
 	klayout -zz -r layout/$*.py
 
+# The macro places the five block GDS files as they are built.
+$(CHANNEL): layout/trefa_channel.py layout/primitives.py $(GDS)
+	klayout -zz -r layout/trefa_channel.py
+
 rules: layout
-	$(PYTHON_EXE) layout/rules.py $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS) $(CHANNEL)
 
 plots: layout
-	for cell in trefa_ota trefa_cmfb $(BLOCKS); do \
+	for cell in trefa_ota trefa_cmfb $(BLOCKS) trefa_channel; do \
 	  $(PYTHON_EXE) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
