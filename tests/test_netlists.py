@@ -116,10 +116,6 @@ def test_well_junctions_are_tied(cell):
         check_well_junction(*entry)
 
 
-def test_channel_has_well_junctions():
-    assert well_junctions(SPICE / "trefa_channel.spice"), "trefa_channel holds no well junction"
-
-
 @pytest.mark.parametrize("cell", LEAF_CELLS + ARRAY_CELLS + ["trefa_channel", "trefa_array"])
 def test_no_multiplier_on_own_subcircuits(cell):
     for name, plain, params in instances(SPICE / f"{cell}.spice"):
@@ -130,10 +126,12 @@ def test_no_multiplier_on_own_subcircuits(cell):
 # ============================================================================
 # Top level
 # ============================================================================
-def test_channel_wires_each_leaf_once():
-    used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice") if plain[-1] != "isolbox"]
+# The drawn macro must match it in LVS, so it holds no wire load and no well
+# junction estimate.
+def test_channel_wires_each_leaf_once_and_nothing_else():
+    used = [plain[-1] for _, plain, _ in instances(SPICE / "trefa_channel.spice")]
     assert sorted(used) == sorted(LEAF_CELLS)
-    assert element_kinds(SPICE / "trefa_channel.spice") == {"x", "c"}
+    assert element_kinds(SPICE / "trefa_channel.spice") == {"x"}
 
 
 def test_array_wires_ten_channels_and_one_of_each_block():
