@@ -121,9 +121,10 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py $(GDS) $(CHANNEL)
 
 plots: layout
-	for cell in trefa_ota trefa_cmfb $(BLOCKS) trefa_channel; do \
+	for cell in trefa_ota trefa_cmfb $(BLOCKS); do \
 	  $(PYTHON_EXE) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
+	$(PYTHON_EXE) doc/plot_layout.py $(CHANNEL) doc/trefa_channel.png --height 520
 
 # ============================================================================
 # Tests and sign-off

@@ -590,3 +590,41 @@ point with KLU (gmin stepping and source stepping failed, and the
 transient fallback ran past 11 minutes), and KLU moved the nominal tt
 figure from 84.92 to 82.74 dB. The bench keeps the default solver, and the
 CI time stays open.
+
+61. Layout fault patches after the primitives moved
+===================================================
+
+The layout faults of the core and of the pseudo-resistor block patch their
+drawing scripts with a few lines of context. Once the four block scripts
+called the shared drawing primitives with the target cell as their first
+argument, the pseudo-resistor patch no longer applied, because its context
+held the old calls, and the core's applied only with fuzz. The faults check
+would have failed on a fault that could not be planted. Both patches were
+written afresh against the new scripts, and each is still caught by LVS of
+its own configuration.
+
+62. Bottom pins past the macro's edge
+=====================================
+
+The first drawn macro measured 550.0 by 348.2 um. HPSEL0, HPSEL1, SETTLE and
+IREF were drawn as Metal3 wires from the bottom edge, and a wire ends half
+its width past each of its end points, so every bottom pin reached 0.2 um
+below the edge. The pins now start half their width above it, and the macro
+measures 550.0 by 348.0 um.
+
+63. A mismatch sample of the ac bench without its operating point
+=================================================================
+
+In ``signoff sim signoff/trefa.toml ac --corner tt`` with the channel
+extracted as one macro, sample 2 of 30 found no operating point at HPSEL 00
+at a gmin of 1e-18: dynamic gmin stepping, true gmin stepping and source
+stepping failed, and ngspice went on from its fallback with VCM at 0.224 V,
+both outputs at 7 mV, a gain of -0.93 dB and a tail VSD of 1188 mV. The tail
+headroom row took that sample as met. The same deck at a gmin of 1e-15 finds
+VCM at 0.457 V, the outputs at 0.448 V and a tail VSD of 197 mV, so the
+circuit has its operating point and the solver loses it, as at the ff,
+1.32 V, 0 C crossing (TREFA design review, DR-21). With each block extracted
+on its own, samples 1 and 2 converge, but the flat netlist of the macro
+draws other mismatch values for the same seed. It is not mended: the ac
+bench still takes its operating point without the first solution at a
+larger gmin that DR-21 asks for.
