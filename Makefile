@@ -147,10 +147,12 @@ clean:
 # ============================================================================
 # Channel model
 # ============================================================================
-IVERILOG     ?= /usr/local/bin/iverilog
-VVP          ?= /usr/local/bin/vvp
-MODEL_PARAMS ?= build/model/tt/spec/model/tt/params.txt
-MODEL_KNOWN  := tests/cases/model_known.params
+IVERILOG       ?= /usr/local/bin/iverilog
+VVP            ?= /usr/local/bin/vvp
+MODEL_PARAMS   ?= build/model/tt/spec/model/tt/params.txt
+MODEL_KNOWN    := tests/cases/model_known.params
+OFFSET_RECORD  := benches/model/offset.txt
+OFFSET_SAMPLES := 30
 
 .PHONY: model-tools model-test noise-record
 
@@ -165,6 +167,8 @@ model-test: model-tools
 	mkdir -p build/model_test
 	$(IVERILOG) -g2012 -o build/model_test/channel.vvp model/trefa_channel.sv model/trefa_channel_tb.sv
 	$(VVP) build/model_test/channel.vvp +params=$(MODEL_KNOWN)
+	$(IVERILOG) -g2012 -o build/model_test/offset.vvp model/trefa_channel.sv model/trefa_offset_tb.sv
+	$(VVP) -n build/model_test/offset.vvp +params=$(MODEL_KNOWN)
 	! $(VVP) build/model_test/channel.vvp +params=tests/cases/model_garbled.params \
 	    > build/model_test/garbled.log 2>&1
 	grep -q "value of 'cp' can't be read" build/model_test/garbled.log
@@ -184,7 +188,8 @@ noise-record: model-tools $(MODEL_PARAMS)
 # ============================================================================
 .PHONY: model
 
-build/model/tt/spec/model/tt/params.txt: $(GDS) $(wildcard spice/*.spice) benches/model.py $(wildcard benches/model/*.sp)
+build/model/tt/spec/model/tt/params.txt: $(GDS) $(wildcard spice/*.spice) benches/model.py $(wildcard benches/model/*.sp) \
+    $(OFFSET_RECORD)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
 
 # One run folder per corner; each holds the parameter file that its blocks gave
@@ -192,6 +197,33 @@ model: layout
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
 	done
+
+# ============================================================================
+# Output offset over the mismatch samples
+# ============================================================================
+.PHONY: offset
+
+# Each corner's samples, then the record from which the model draws every
+# instance's offset. The CPU time of each corner's run is kept beside it.
+offset: layout
+	mkdir -p build/offset
+	for corner in $(CORNERS); do \
+	  /usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/offset/$$corner.cpu \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 2 \
+	      --out build/offset/$$corner || exit 1; \
+	  cat build/offset/$$corner.cpu; \
+	done
+	$(PYTHON) model/offset_stats.py build/offset $(OFFSET_RECORD) --samples $(OFFSET_SAMPLES)
+
+# ============================================================================
+# Well-junction estimates
+# ============================================================================
+.PHONY: wells
+
+# The estimates of the wells on OUTP, OUTN and VCM, which the drawn channel
+# leaves out, on the schematic at fast_hot where they leak most
+wells: layout
+	$(SIGNOFF) sim $(CONFIG) wells --corner fast_hot --schematic --samples 0 --out build/wells
 
 # ============================================================================
 # SETTLE at the edges of its use

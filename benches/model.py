@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "model"
 FIXTURE = ROOT / "benches" / "fixture.spice"
+OFFSET_RECORD = TEMPLATES / "offset.txt"
 MODEL_SOURCES = ["model/trefa_channel.sv", "model/trefa_tone_tb.sv"]
 
 # ============================================================================
@@ -45,14 +46,15 @@ PARAMETERS = [
     "cin", "cf", "c_fb", "cp", "a0", "gm", "c_load",
     "r_pr_00", "r_pr_01", "r_pr_10", "r_pr_11",
     "in_pr_00", "in_pr_01", "in_pr_10", "in_pr_11",
-    "en_white", "en_flicker", "vout_cm", "vout_offset",
+    "en_white", "en_flicker", "vout_cm", "vout_offset", "vout_offset_sigma",
     "idd_ref", "idd_bias", "idd_ota", "idd_cmfb", "idd_pr",
 ]
 
 MODEL_FIGURES = [
     "model_gain_db", "model_gain_mid_db",
     "model_f_lower_hz", "model_f_lower_01_hz", "model_f_lower_10_hz", "model_f_lower_11_hz",
-    "model_f_upper_hz", "model_vout_cm_v", "model_offset_mv", "model_idd_na", "model_noise_uvrms",
+    "model_f_upper_hz", "model_vout_cm_v", "model_offset_mv",
+    "model_offset_sigma_mv", "model_idd_na", "model_noise_uvrms",
 ]
 
 NODES = ["gp", "gn", "outp", "outn"]
@@ -79,6 +81,7 @@ SIMULATOR_ERRORS = [
     re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
 ]
 PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+OFFSET_COLUMNS = ["corner", "samples", "mean_mv", "sigma_mv"]
 
 
 class ModelError(Exception):
@@ -204,6 +207,48 @@ def mean(*values):
 
 
 # ============================================================================
+# Offset record
+# ============================================================================
+def read_offset_record(path, corner):
+    """Mean and standard deviation of the output offset at CORNER, in volts.
+
+    The record comes from the offset bench over the mismatch samples, which
+    no block bench of this run can give."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing; run make offset")
+    rows = {}
+    header_seen = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not header_seen:
+            if words != OFFSET_COLUMNS:
+                raise ModelError(f"{path}, line {number}: columns {' '.join(words)}, "
+                                 f"not {' '.join(OFFSET_COLUMNS)}")
+            header_seen = True
+            continue
+        if len(words) != len(OFFSET_COLUMNS):
+            raise ModelError(f"{path}, line {number} can't be read: '{line.strip()[:80]}'")
+        name = words[0]
+        try:
+            samples = int(words[1])
+            mean_mv, sigma_mv = float(words[2]), float(words[3])
+        except ValueError:
+            raise ModelError(f"{path}, line {number} can't be read: '{line.strip()[:80]}'") from None
+        if not (math.isfinite(mean_mv) and math.isfinite(sigma_mv)) or sigma_mv <= 0 or samples < 2:
+            raise ModelError(f"{path}, line {number}: {samples} samples, mean {mean_mv:g} mV, "
+                             f"sigma {sigma_mv:g} mV")
+        if name in rows:
+            raise ModelError(f"{path}, line {number} repeats corner {name}")
+        rows[name] = (mean_mv * 1e-3, sigma_mv * 1e-3)
+    if corner not in rows:
+        raise ModelError(f"{path} holds no row for corner {corner}")
+    return rows[corner]
+
+
+# ============================================================================
 # Parameters from the block figures
 # ============================================================================
 def caps_parameters(figures):
@@ -292,13 +337,15 @@ def channel_gain_db(figures):
     return 20 * math.log10(gain)
 
 
-def assemble(operating_point, caps, held, open_loop, pseudores, noise):
+def assemble(operating_point, caps, held, open_loop, pseudores, noise, offset):
     """Interface parameters from the block results.
 
     The pseudo-resistor's own capacitance from GP to OUTN lies across Cf and
     is counted in cf, and its capacitance to AC ground in cp, both at code 00
-    where the gain is compared."""
+    where the gain is compared. The offset is the recorded mean and spread
+    over the mismatch samples, since the nominal devices give next to none."""
     en_white, en_flicker, _ = noise
+    offset_mean, offset_sigma = offset
     code00 = pseudores["00"]
     params = {
         "cin": caps["cin"],
@@ -311,7 +358,8 @@ def assemble(operating_point, caps, held, open_loop, pseudores, noise):
         "en_white": en_white,
         "en_flicker": en_flicker,
         "vout_cm": (operating_point["v_outp"] + operating_point["v_outn"]) / 2,
-        "vout_offset": operating_point["v_outp"] - operating_point["v_outn"],
+        "vout_offset": offset_mean,
+        "vout_offset_sigma": offset_sigma,
         "idd_ref": operating_point["idd_ref"],
         "idd_bias": operating_point["idd_bias"],
         "idd_ota": operating_point["idd_ota"],
@@ -437,7 +485,7 @@ def measure_blocks(directory, header, netlist):
 # ============================================================================
 # Report
 # ============================================================================
-def block_lines(params, caps, held, open_loop, pseudores, noise, channel):
+def block_lines(params, operating_point, caps, held, open_loop, pseudores, noise, channel):
     code00 = pseudores["00"]
     figures = [
         ("channel_gain_20hz_db", channel),
@@ -464,7 +512,9 @@ def block_lines(params, caps, held, open_loop, pseudores, noise, channel):
         ("en_flicker_nv",        params["en_flicker"] * 1e9),
         ("en_fit_error_db",      noise[2]),
         ("vout_cm_v",            params["vout_cm"]),
+        ("vout_offset_op_mv",    (operating_point["v_outp"] - operating_point["v_outn"]) * 1e3),
         ("vout_offset_mv",       params["vout_offset"] * 1e3),
+        ("vout_offset_sigma_mv", params["vout_offset_sigma"] * 1e3),
         ("idd_ref_na",           params["idd_ref"] * 1e9),
         ("idd_bias_na",          params["idd_bias"] * 1e9),
         ("idd_ota_na",           params["idd_ota"] * 1e9),
@@ -501,12 +551,14 @@ def main():
         directory.mkdir(parents=True, exist_ok=True)
         write_spiceinit(directory)
 
+        offset = read_offset_record(OFFSET_RECORD, corner)
         operating_point, caps, held, open_loop, pseudores, noise, channel = \
             measure_blocks(directory, header, netlist)
-        params = assemble(operating_point, caps, held, open_loop, pseudores, noise)
+        params = assemble(operating_point, caps, held, open_loop, pseudores, noise, offset)
         params_path = directory / "params.txt"
         write_params(params_path, params, corner)
-        print("\n".join(block_lines(params, caps, held, open_loop, pseudores, noise, channel)), flush=True)
+        print("\n".join(block_lines(params, operating_point, caps, held, open_loop, pseudores, noise,
+                                     channel)), flush=True)
 
         model = run_model(directory, params_path)
         print("\n".join(model_lines(model, channel)))

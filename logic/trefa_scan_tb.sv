@@ -54,7 +54,8 @@ module trefa_scan_tb;
   for (genvar k = 0; k < CHANNELS; k++) begin : lane
     real inp, inn, outp, outn, idd;
 
-    trefa_channel #(.STEP_US(MODEL_STEP_US)) channel (
+    // Each channel draws its own offset from the same figures.
+    trefa_channel #(.STEP_US(MODEL_STEP_US), .SEED(k + 1)) channel (
       .inp    (inp),
       .inn    (inn),
       .outp   (outp),
@@ -83,7 +84,7 @@ module trefa_scan_tb;
       if (channel.noise_on)
         $fatal(1, "trefa_scan_tb: the channel models must run with +noise=0");
       gain_all[k]   = channel.gain_mid;
-      offset_all[k] = channel.vout_offset;
+      offset_all[k] = channel.drawn_offset;
       lower_all[k]  = channel.f_lower_hz[0];
       upper_all[k]  = channel.f_upper_hz;
     end

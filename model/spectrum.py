@@ -12,7 +12,7 @@ NAMES = (
     "cin", "cf", "c_fb", "cp", "a0", "gm", "c_load",
     "r_pr_00", "r_pr_01", "r_pr_10", "r_pr_11",
     "in_pr_00", "in_pr_01", "in_pr_10", "in_pr_11",
-    "en_white", "en_flicker", "vout_cm", "vout_offset",
+    "en_white", "en_flicker", "vout_cm", "vout_offset", "vout_offset_sigma",
     "idd_ref", "idd_bias", "idd_ota", "idd_cmfb", "idd_pr",
 )
 

@@ -7,8 +7,11 @@
 // Every section is a bilinear transform prewarped at its own corner. The fixed
 // step of 10 us is over 200 times shorter than the upper corner's period and
 // keeps the flicker bank's top section (10 kHz) well below Nyquist.
+// Each channel of an array takes a SEED of its own, which sets its output
+// offset and its noise stream.
 module trefa_channel #(
-  parameter real STEP_US = 10.0
+  parameter real    STEP_US = 10.0,
+  parameter integer SEED    = 0
 ) (
   input  real inp,
   input  real inn,
@@ -22,7 +25,7 @@ module trefa_channel #(
 
   localparam real    PI            = 3.14159265358979323846;
   localparam integer DEFAULT_SEED  = 20011;
-  localparam integer NAME_COUNT    = 24;
+  localparam integer NAME_COUNT    = 25;
 
   // Flicker bank: two sections a decade from 1 mHz to 10 kHz
   localparam integer FLICKER_SECTIONS   = 15;
@@ -46,7 +49,7 @@ module trefa_channel #(
   real r_pr [0:3];
   real in_pr [0:3];
   real en_white, en_flicker;
-  real vout_cm, vout_offset;
+  real vout_cm, vout_offset, vout_offset_sigma;
   real idd_ref, idd_bias, idd_ota, idd_cmfb, idd_pr;
 
   // ==========================================================================
@@ -58,12 +61,13 @@ module trefa_channel #(
   real f_lower_hz [0:3];
   real idd_total;
   real noise_uvrms;
+  real drawn_offset;
 
   // ==========================================================================
   // Run state
   // ==========================================================================
   real    step_s, sample_rate;
-  integer seed, seed_start;
+  integer seed, seed_start, offset_seed;
   bit     noise_on;
   bit     started;
   integer code, last_code;
@@ -117,7 +121,7 @@ module trefa_channel #(
     names = '{"cin", "cf", "c_fb", "cp", "a0", "gm", "c_load",
               "r_pr_00", "r_pr_01", "r_pr_10", "r_pr_11",
               "in_pr_00", "in_pr_01", "in_pr_10", "in_pr_11",
-              "en_white", "en_flicker", "vout_cm", "vout_offset",
+              "en_white", "en_flicker", "vout_cm", "vout_offset", "vout_offset_sigma",
               "idd_ref", "idd_bias", "idd_ota", "idd_cmfb", "idd_pr"};
     for (int i = 0; i < NAME_COUNT; i++) seen[i] = 0;
 
@@ -162,30 +166,31 @@ module trefa_channel #(
   endfunction
 
   task automatic take_params();
-    cin         = value_of("cin");
-    cf          = value_of("cf");
-    c_fb        = value_of("c_fb");
-    cp          = value_of("cp");
-    a0          = value_of("a0");
-    gm          = value_of("gm");
-    c_load      = value_of("c_load");
-    r_pr[0]     = value_of("r_pr_00");
-    r_pr[1]     = value_of("r_pr_01");
-    r_pr[2]     = value_of("r_pr_10");
-    r_pr[3]     = value_of("r_pr_11");
-    in_pr[0]    = value_of("in_pr_00");
-    in_pr[1]    = value_of("in_pr_01");
-    in_pr[2]    = value_of("in_pr_10");
-    in_pr[3]    = value_of("in_pr_11");
-    en_white    = value_of("en_white");
-    en_flicker  = value_of("en_flicker");
-    vout_cm     = value_of("vout_cm");
-    vout_offset = value_of("vout_offset");
-    idd_ref     = value_of("idd_ref");
-    idd_bias    = value_of("idd_bias");
-    idd_ota     = value_of("idd_ota");
-    idd_cmfb    = value_of("idd_cmfb");
-    idd_pr      = value_of("idd_pr");
+    cin               = value_of("cin");
+    cf                = value_of("cf");
+    c_fb              = value_of("c_fb");
+    cp                = value_of("cp");
+    a0                = value_of("a0");
+    gm                = value_of("gm");
+    c_load            = value_of("c_load");
+    r_pr[0]           = value_of("r_pr_00");
+    r_pr[1]           = value_of("r_pr_01");
+    r_pr[2]           = value_of("r_pr_10");
+    r_pr[3]           = value_of("r_pr_11");
+    in_pr[0]          = value_of("in_pr_00");
+    in_pr[1]          = value_of("in_pr_01");
+    in_pr[2]          = value_of("in_pr_10");
+    in_pr[3]          = value_of("in_pr_11");
+    en_white          = value_of("en_white");
+    en_flicker        = value_of("en_flicker");
+    vout_cm           = value_of("vout_cm");
+    vout_offset       = value_of("vout_offset");
+    vout_offset_sigma = value_of("vout_offset_sigma");
+    idd_ref           = value_of("idd_ref");
+    idd_bias          = value_of("idd_bias");
+    idd_ota           = value_of("idd_ota");
+    idd_cmfb          = value_of("idd_cmfb");
+    idd_pr            = value_of("idd_pr");
 
     // Sizes that would divide by zero or flip a pole
     if (cin <= 0.0 || cf <= 0.0 || a0 <= 0.0 || gm <= 0.0 || c_load <= 0.0)
@@ -198,6 +203,8 @@ module trefa_channel #(
     end
     if (en_white < 0.0 || en_flicker < 0.0)
       $fatal(1, "trefa_channel: en_white and en_flicker must not be negative");
+    if (vout_offset_sigma < 0.0)
+      $fatal(1, "trefa_channel: vout_offset_sigma must not be negative");
   endtask
 
   // ==========================================================================
@@ -369,8 +376,8 @@ module trefa_channel #(
     vd       = upper_b0 * (mid + mid_prev) - upper_a1 * vd;
     mid_prev = mid;
 
-    outp = vout_cm + (vd + vout_offset) / 2.0;
-    outn = vout_cm - (vd + vout_offset) / 2.0;
+    outp = vout_cm + (vd + drawn_offset) / 2.0;
+    outn = vout_cm - (vd + drawn_offset) / 2.0;
   endtask
 
   function automatic integer integer_plusarg(input string name, input integer fallback);
@@ -396,7 +403,7 @@ module trefa_channel #(
     take_params();
     compute_figures();
 
-    seed       = integer_plusarg("seed", DEFAULT_SEED);
+    seed       = integer_plusarg("seed", DEFAULT_SEED) + SEED;
     seed_start = seed;
     noise_flag = integer_plusarg("noise", 1);
     if (noise_flag != 0 && noise_flag != 1)
@@ -419,11 +426,15 @@ module trefa_channel #(
     for (int i = 0; i < 4; i++)
       pr_scale[i] = $sqrt(2.0) * in_pr[i] * r_pr[i] * $sqrt(sample_rate / 2.0);
 
+    // Output offset of this instance, one draw from the corner's mismatch figures
+    offset_seed  = SEED;
+    drawn_offset = vout_offset + vout_offset_sigma * $dist_normal(offset_seed, 0, DRAW_SCALE) * (1.0 / DRAW_SCALE);
+
     started   = 0;
     last_code = -1;
     idd       = idd_total;
-    outp      = vout_cm + vout_offset / 2.0;
-    outn      = vout_cm - vout_offset / 2.0;
+    outp      = vout_cm + drawn_offset / 2.0;
+    outn      = vout_cm - drawn_offset / 2.0;
 
     forever begin
       #(STEP_US);

@@ -28,6 +28,7 @@ module trefa_channel_tb;
   localparam real GAIN_11_DB     = 36.152;
   localparam real VOUT_CM_V      = 0.25;
   localparam real OFFSET_V       = 4.0e-3;
+  localparam real OFFSET_SIGMA_V = 1.0e-3;
   localparam real IDD_A          = 340.0e-9;
   localparam real NOISE_UVRMS    = 1.7422;
   // White OTA noise over the upper corner is 97% of the output noise.
@@ -164,10 +165,10 @@ module trefa_channel_tb;
     inp = STEP_V / 2.0;
     inn = -STEP_V / 2.0;
     repeat ($rtoi(STEP_HOLD_S * 1.0e6 / STEP_US)) #(STEP_US);
-    left = outp - outn - OFFSET_V;
+    left = outp - outn - dut.drawn_offset;
     pulse_settle();
     repeat ($rtoi(10.0e-3 * 1.0e6 / STEP_US)) #(STEP_US);
-    residue = outp - outn - OFFSET_V;
+    residue = outp - outn - dut.drawn_offset;
     inp = 0.0;
     inn = 0.0;
   endtask
@@ -231,10 +232,13 @@ module trefa_channel_tb;
     end
     check("flicker_bank_worst_db", worst_db, 0.0, FLICKER_TOL_DB);
 
+    // Offset of this instance, one draw about the recorded mean
+    check("drawn_offset_v",   dut.drawn_offset, OFFSET_V, 4.0 * OFFSET_SIGMA_V);
+
     // Quiet output, HPSEL 00
     quiet(0.2, 0.5, cm, offset, spread);
     check("vout_cm_v",        cm,     VOUT_CM_V,    1.0e-3);
-    check("offset_v",         offset, OFFSET_V,     0.1 * OFFSET_V);
+    check("offset_v",         offset, dut.drawn_offset, 0.4e-3);
     check("output_noise_vrms", spread, OUTPUT_RMS_V, NOISE_TOL * OUTPUT_RMS_V);
     check("idd_a",            idd,    IDD_A,        0.01 * IDD_A);
 

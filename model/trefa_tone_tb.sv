@@ -83,17 +83,18 @@ module trefa_tone_tb;
 
     // The output's mean over the window carries a few hundred microvolts of
     // low-frequency noise, so the DC figures are the model's own terms.
-    $display("model_gain_db = %0.6g",       gain_db);
-    $display("model_gain_mid_db = %0.6g",   dut.gain_mid_db);
-    $display("model_f_lower_hz = %0.6g",    dut.f_lower_hz[0]);
-    $display("model_f_lower_01_hz = %0.6g", dut.f_lower_hz[1]);
-    $display("model_f_lower_10_hz = %0.6g", dut.f_lower_hz[2]);
-    $display("model_f_lower_11_hz = %0.6g", dut.f_lower_hz[3]);
-    $display("model_f_upper_hz = %0.6g",    dut.f_upper_hz);
-    $display("model_vout_cm_v = %0.6g",     dut.vout_cm);
-    $display("model_offset_mv = %0.6g",     dut.vout_offset * 1.0e3);
-    $display("model_idd_na = %0.6g",        idd * 1.0e9);
-    $display("model_noise_uvrms = %0.6g",   dut.noise_uvrms);
+    $display("model_gain_db = %0.6g",          gain_db);
+    $display("model_gain_mid_db = %0.6g",      dut.gain_mid_db);
+    $display("model_f_lower_hz = %0.6g",       dut.f_lower_hz[0]);
+    $display("model_f_lower_01_hz = %0.6g",    dut.f_lower_hz[1]);
+    $display("model_f_lower_10_hz = %0.6g",    dut.f_lower_hz[2]);
+    $display("model_f_lower_11_hz = %0.6g",    dut.f_lower_hz[3]);
+    $display("model_f_upper_hz = %0.6g",       dut.f_upper_hz);
+    $display("model_vout_cm_v = %0.6g",        dut.vout_cm);
+    $display("model_offset_mv = %0.6g",        dut.vout_offset * 1.0e3);
+    $display("model_offset_sigma_mv = %0.6g",  dut.vout_offset_sigma * 1.0e3);
+    $display("model_idd_na = %0.6g",           idd * 1.0e9);
+    $display("model_noise_uvrms = %0.6g",      dut.noise_uvrms);
     $finish(0);
   end
 

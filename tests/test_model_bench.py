@@ -321,7 +321,7 @@ def stand_in(tmp_path_factory):
 
 def test_decks_on_stand_in(stand_in):
     _, (operating_point, caps, held, open_loop, pseudores, noise, channel) = stand_in
-    params = model.assemble(operating_point, caps, held, open_loop, pseudores, noise)
+    params = model.assemble(operating_point, caps, held, open_loop, pseudores, noise, (-0.2e-3, 0.4e-3))
 
     assert params["cin"] == pytest.approx(40e-12, rel=1e-6)
     assert params["cf"] == pytest.approx(400e-15 + 2e-15, rel=1e-6)
@@ -332,7 +332,9 @@ def test_decks_on_stand_in(stand_in):
     assert params["a0"] == pytest.approx(2000, rel=1e-4)
     assert params["c_load"] == pytest.approx(9e-12 + 1e-12 + 2 * 50e-15 + 0.5e-15, rel=1e-6)
     assert params["vout_cm"] == pytest.approx(0.45, abs=1e-6)
-    assert abs(params["vout_offset"]) < 1e-6
+    assert abs(operating_point["v_outp"] - operating_point["v_outn"]) < 1e-6
+    assert params["vout_offset"] == -0.2e-3
+    assert params["vout_offset_sigma"] == 0.4e-3
     for name, current in (("idd_ref", 20e-9), ("idd_bias", 50e-9), ("idd_ota", 200e-9),
                           ("idd_cmfb", 40e-9), ("idd_pr", 5e-9)):
         assert params[name] == pytest.approx(current, rel=1e-4), name
