@@ -121,11 +121,28 @@ plots: layout
 	done
 
 # ============================================================================
+# Macro views
+# ============================================================================
+CHANNEL_GDS := build/gds/trefa_channel.gds
+CHANNEL_LEF := build/lef/trefa_channel.lef
+
+.PHONY: views
+
+views: $(CHANNEL_LEF)
+
+# The abstract is read back by OpenROAD as soon as it is written, and one
+# that fails is removed, so a later make does not take it as built.
+$(CHANNEL_LEF): $(CHANNEL_GDS) views/lef.tcl views/write_lef.py views/gds_bbox.py views/check_lef.py
+	$(PYTHON) views/write_lef.py $(CHANNEL_GDS) trefa_channel $@
+	$(PYTHON) views/check_lef.py $@ $(CHANNEL_GDS) trefa_channel || { rm -f $@; exit 1; }
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 test: unit model-test rules signoff
 
-unit:
+# The unit tests read the macro's LEF abstract back, so it is built first.
+unit: views
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is signed off, the channel's last, because
