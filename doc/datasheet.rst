@@ -131,6 +131,23 @@ OTA tail source-drain voltage, HPSEL 11        at least 150  181.9   159.3      
 The PSRR limit is a stretch goal of the specification. The tail rows are the
 project's own.
 
+At DC the pseudo-resistors close a unity-gain loop round the OTA, so the
+differential output offset is the OTA's own input offset. It is taken as
+v(OUTP) - v(OUTN) at the operating point, with both electrodes at 0 V and
+HPSEL 00, in each of the same 30 fixed-seed samples (bench ``offset``,
+``make offset``, extracted). Its mean and standard deviation at each corner
+are given below.
+
+=====================================  ==============  ==============  ==============  ====
+Output offset                          tt              slow_cold       fast_hot        Unit
+=====================================  ==============  ==============  ==============  ====
+Mean                                   -0.012          0.001           -0.016          mV
+Standard deviation                     0.397           0.384           0.425           mV
+Least and greatest sample              -1.01, 0.82     -1.00, 0.79     -1.05, 0.79     mV
+=====================================  ==============  ==============  ==============  ====
+
+The model draws each instance's offset from these figures (section 12).
+
 6. Crossings
 ============
 
@@ -283,6 +300,16 @@ input to the opposite output. The ``model`` bench measures every parameter
 on a bench of its own block at the corner, then compares the model's 20 Hz
 gain with the transistors' (``make model``; every block extracted).
 
+The output offset is the one parameter that no block bench can give,
+because the nominal devices have none. ``make offset`` runs the ``offset``
+bench over 30 mismatch samples at each corner and records the mean and
+standard deviation of section 5 in ``benches/model/offset.txt``, from which
+the ``model`` bench takes its corner's pair. Each model instance draws its
+own offset once from that normal distribution, seeded by its parameter
+``SEED``. The array's testbench gives each of its ten channels its own seed
+(1 to 10), so every channel carries an offset of its own from the same
+figures.
+
 ==========================================  ======  =========  ========  ======
 Figure                                      tt      slow_cold  fast_hot  Unit
 ==========================================  ======  =========  ========  ======
@@ -299,6 +326,8 @@ Difference (limit at most 0.3)              0.012   0.010      0.019     dB
 Model upper corner                          324     344        301       Hz
 Model lower corner, HPSEL 00                0.179   0.188      0.428     Hz
 Model noise, 1 to 200 Hz, no electrodes     4.27    3.99       4.73      uVrms
+Model output offset, mean                   -0.012  0.001      -0.016    mV
+Model output offset, standard deviation     0.397   0.384      0.425     mV
 ==========================================  ======  =========  ========  ======
 
 13. Layout
@@ -330,3 +359,36 @@ estimated wires between them, which every channel run includes.
 .. image:: trefa_caps.png
 .. image:: trefa_pseudores.png
 .. image:: trefa_bias.png
+
+14. Views
+=========
+
+The channel is delivered in the views listed below.
+
+===============  ===================================  =====================================================
+View             File                                 Source
+===============  ===================================  =====================================================
+Schematic        ``spice/trefa_channel.spice``        hand-written ngspice subcircuits, one block a file
+Layout           ``build/gds/trefa_channel.gds``      klayout.db scripts in ``layout/``, built by
+                                                      ``make layout``
+LEF abstract     ``build/lef/trefa_channel.lef``      written from the GDS by Magic (``make views``)
+Symbol           ``spice/trefa_channel.sym``          xschem symbol, hand-written
+Model            ``model/trefa_channel.sv``           real-number SystemVerilog for Icarus Verilog
+===============  ===================================  =====================================================
+
+The LEF abstract is a CLASS BLOCK macro of the GDS's own bounding box. It
+holds the ten pins, each on the metal that carries its label in the top
+cell, and on every layer an obstruction over the rest of that layer's
+shapes. A net labelled only for probing is kept inside. ``make views``
+reads the abstract back into OpenROAD with the kit's technology LEF and
+checks its size against the GDS, its ten pins by name and each signal pin
+at its edge (INP and INN left, OUTP and OUTN right, HPSEL0, HPSEL1, SETTLE
+and IREF bottom). The unit tests repeat that check.
+
+The symbol's pins are drawn in the port order of the ``.subckt`` line
+(INP INN OUTP OUTN HPSEL0 HPSEL1 SETTLE IREF VDD VSS), with the inputs on
+the left, the outputs on the right, the select pins, IREF and VSS at the
+bottom and VDD at the top. Its instance line takes the pins in that order
+(``@pinlist``). The unit tests netlist a schematic holding one instance
+with xschem in batch and compare the instance line's nodes with the port
+order.

@@ -590,3 +590,40 @@ point with KLU (gmin stepping and source stepping failed, and the
 transient fallback ran past 11 minutes), and KLU moved the nominal tt
 figure from 84.92 to 82.74 dB. The bench keeps the default solver, and the
 CI time stays open.
+
+61. A model offset of zero from the nominal devices
+===================================================
+
+The model took its output offset from the operating point of its OTA
+bench, which with nominal devices gave 0 mV at every corner, so every
+model instance, the ten of the array's model among them, carried the same
+zero offset. The offset of a real channel comes from mismatch alone. The
+``offset`` bench now prints v(OUTP) - v(OUTN) at the operating point, ``make
+offset`` runs it over 30 mismatch samples at each corner with every block
+extracted (standard deviation 0.38 to 0.43 mV, mean within 0.02 mV of
+zero), and the model draws each instance's offset from that corner's mean
+and standard deviation, with a seed of its own.
+
+62. Magic's box around a drawn block
+====================================
+
+Magic's LEF abstract of trefa_bias, written straight from its GDS, gave a
+size of 75.64 by 70.37 um, where the GDS measures 75.64 by 70.27 um,
+because Magic's own box reaches 0.1 um below the drawing through a layer
+that it derives as it reads the GDS. The LEF script now reads the cell's
+box from the GDS with KLayout and gives it to Magic as the cell's fixed
+box, which the abstract takes as its size.
+
+63. Resolution of the well bench
+================================
+
+The well bench solves two copies of the channel in one operating point,
+one with the three well-junction estimates and one without. At fast_hot
+the wells moved OUTP by -7.1 uV and OUTN by -5.1 uV, a differential shift
+of -1.95 uV, while the copy without wells, which is symmetric, showed an
+output offset of its own of 0.67 uV. A relative tolerance of 1e-5 or
+tighter, to resolve the difference, lost the operating point (gmin
+stepping, source stepping and the transient fallback failed). The bench
+keeps the configuration's tolerance and prints the bare copy's offset, so
+the differential shift is read against it. The common-mode shifts of about
+6 uV lie above it.

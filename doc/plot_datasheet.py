@@ -21,7 +21,7 @@ import datasheet_figures as figures  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES   = ("00", "01", "10", "11")
-SOURCE  = "extracted core, ngspice"
+SOURCE  = "every leaf block extracted, ngspice"
 MODEL_RECORD = ROOT / "build" / "records" / "noise_60s_spectrum.txt"
 
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
@@ -87,38 +87,38 @@ def save(figure, path):
 # ============================================================================
 # Plots
 # ============================================================================
-def gain_corners(runs, out):
+def gain_corners(runs, out, source=SOURCE):
     figure, axis = new_figure()
     for corner in CORNERS:
         data = columns(run_folder(runs, "ac_curves", corner) / "gain_hpsel_00.txt", ["frequency", "gain_db"])
         axis.semilogx(data["frequency"], data["gain_db"], label=corner)
     axis.set(xlabel="Frequency (Hz)", ylabel="Differential gain (dB)", ylim=(0, 45),
-             title=f"Gain at HPSEL 00 ({SOURCE})")
+             title=f"Gain at HPSEL 00 ({source})")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, out / "datasheet_gain_corners.png")
 
 
-def gain_codes(runs, out):
+def gain_codes(runs, out, source=SOURCE):
     figure, axis = new_figure()
     folder = run_folder(runs, "ac_curves", "tt")
     for code in CODES:
         data = columns(folder / f"gain_hpsel_{code}.txt", ["frequency", "gain_db"])
         axis.semilogx(data["frequency"], data["gain_db"], label=f"HPSEL {code}")
     axis.set(xlabel="Frequency (Hz)", ylabel="Differential gain (dB)", ylim=(0, 45),
-             title=f"Gain at the four HPSEL codes, tt ({SOURCE})")
+             title=f"Gain at the four HPSEL codes, tt ({source})")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, out / "datasheet_gain_codes.png")
 
 
-def noise(runs, out, model_record):
+def noise(runs, out, model_record, source=SOURCE):
     figure, axis = new_figure()
     for corner in CORNERS:
         data = columns(run_folder(runs, "noise_density", corner) / "noise_density.txt",
                        ["frequency", "inoise_spectrum"])
         axis.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, label=f"{corner} (.noise)")
-    title = f"Input-referred noise density ({SOURCE})"
+    title = f"Input-referred noise density ({source})"
     if model_record.is_file():
         frequency, density = read_model_record(model_record)
         axis.loglog(frequency, density * 1e9, "k--", label="model, 60 s record, tt parameters")
@@ -132,13 +132,13 @@ def noise(runs, out, model_record):
     save(figure, out / "datasheet_noise.png")
 
 
-def tone(runs, out):
+def tone(runs, out, source=SOURCE):
     data = columns(run_folder(runs, "tone_trace", "tt") / "tone_trace.txt",
                    ["time", "vinp", "vinn", "voutp", "voutn"])
     figure, (upper, lower) = new_figure(rows=2)
     upper.plot(data["time"], data["vinp"] * 1e3, label="INP")
     upper.plot(data["time"], data["vinn"] * 1e3, label="INN")
-    upper.set(ylabel="Input (mV)", title=f"Tone transient, tt ({SOURCE})")
+    upper.set(ylabel="Input (mV)", title=f"Tone transient, tt ({source})")
     lower.plot(data["time"], data["voutp"], label="OUTP")
     lower.plot(data["time"], data["voutn"], label="OUTN")
     lower.set(xlabel="Time (s)", ylabel="Output (V)")
@@ -148,7 +148,7 @@ def tone(runs, out):
     save(figure, out / "datasheet_tone.png")
 
 
-def distortion(runs, out):
+def distortion(runs, out, source=SOURCE):
     figure, axis = new_figure()
     for corner in CORNERS:
         files = sorted(run_folder(runs, "linearity", corner).glob("linearity_*.txt"))
@@ -161,13 +161,13 @@ def distortion(runs, out):
         axis.loglog([r["input_mv"] for r in results], [r["hd3_pct"] for r in results], "o-", label=corner)
     axis.axhline(figures.HD3_LIMIT_PCT, color="grey", linestyle=":", label="1%")
     axis.set(xlabel="Differential input, peak (mV)", ylabel="HD3 (%)",
-             title=f"Third harmonic at 10 Hz, HPSEL 00 ({SOURCE})")
+             title=f"Third harmonic at 10 Hz, HPSEL 00 ({source})")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, out / "datasheet_hd3.png")
 
 
-def recovery(runs, out):
+def recovery(runs, out, source=SOURCE):
     figure, axis = new_figure()
     for corner in CORNERS:
         try:
@@ -178,7 +178,7 @@ def recovery(runs, out):
         times = [begin + result["window_s"] / 2 for begin, _, _ in result["windows"]]
         axis.plot(times, [gain for _, gain, _ in result["windows"]], ".-", label=corner)
     axis.set(xlabel="Time after the step, window centre (s)", ylabel="10 Hz gain (dB)",
-             title=f"10 Hz gain after a 50 mV input step, 0.1 s windows ({SOURCE})")
+             title=f"10 Hz gain after a 50 mV input step, 0.1 s windows ({source})")
     axis.set_xscale("log")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
@@ -193,17 +193,18 @@ def main(arguments):
     parser.add_argument("runs", type=Path)
     parser.add_argument("out", type=Path)
     parser.add_argument("--model-record", type=Path, default=MODEL_RECORD)
+    parser.add_argument("--source", default=SOURCE, help="what the runs simulated, for the titles")
     options = parser.parse_args(arguments)
     if not options.out.is_dir():
         print(f"error: {options.out} is not a folder", file=sys.stderr)
         return 1
     try:
-        gain_corners(options.runs, options.out)
-        gain_codes(options.runs, options.out)
-        noise(options.runs, options.out, options.model_record)
-        tone(options.runs, options.out)
-        distortion(options.runs, options.out)
-        recovery(options.runs, options.out)
+        gain_corners(options.runs, options.out, options.source)
+        gain_codes(options.runs, options.out, options.source)
+        noise(options.runs, options.out, options.model_record, options.source)
+        tone(options.runs, options.out, options.source)
+        distortion(options.runs, options.out, options.source)
+        recovery(options.runs, options.out, options.source)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

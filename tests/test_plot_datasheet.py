@@ -107,3 +107,25 @@ def test_empty_linearity_run_fails(runs, tmp_path):
     code, output = plot(partial, tmp_path)
     assert code == 1
     assert "slow_cold holds no linearity" in output
+
+
+def test_titles_name_what_was_simulated(runs, tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plot_datasheet
+
+    titles = []
+
+    def keep_titles(figure, path):
+        titles.extend(axis.get_title() for axis in figure.axes if axis.get_title())
+        plot_datasheet.plt.close(figure)
+
+    monkeypatch.setattr(plot_datasheet, "save", keep_titles)
+    assert plot_datasheet.main([str(runs), str(tmp_path), "--model-record", str(tmp_path / "none.txt")]) == 0
+    assert len(titles) == len(PLOTS)
+    assert all("(every leaf block extracted, ngspice" in title for title in titles), titles
+    assert not any("core" in title for title in titles)
+
+    titles.clear()
+    assert plot_datasheet.main([str(runs), str(tmp_path), "--model-record", str(tmp_path / "none.txt"),
+                                "--source", "the macro extracted, ngspice"]) == 0
+    assert all("(the macro extracted, ngspice" in title for title in titles), titles
