@@ -592,7 +592,7 @@ figure from 84.92 to 82.74 dB. The bench keeps the default solver, and the
 CI time stays open.
 
 61. Layout fault patches after the primitives moved
-============================================
+===================================================
 
 The layout faults of the core and of the pseudo-resistor block patch their
 drawing scripts with a few lines of context. Once the four block scripts
@@ -628,7 +628,7 @@ on its own, samples 1 and 2 converge, but the flat netlist of the macro
 draws other mismatch values for the same seed. It is not mended: the ac
 bench still takes its operating point without the first solution at a
 larger gmin that DR-21 asks for.
-=======
+
 64. A model offset of zero from the nominal devices
 ===================================================
 
