@@ -129,7 +129,6 @@ plots: layout
 # ============================================================================
 # Macro views
 # ============================================================================
-CHANNEL_GDS := build/gds/trefa_channel.gds
 CHANNEL_LEF := build/lef/trefa_channel.lef
 
 .PHONY: views
@@ -138,9 +137,9 @@ views: $(CHANNEL_LEF)
 
 # The abstract is read back by OpenROAD as soon as it is written, and one
 # that fails is removed, so a later make does not take it as built.
-$(CHANNEL_LEF): $(CHANNEL_GDS) views/lef.tcl views/write_lef.py views/gds_bbox.py views/check_lef.py
-	$(PYTHON) views/write_lef.py $(CHANNEL_GDS) trefa_channel $@
-	$(PYTHON) views/check_lef.py $@ $(CHANNEL_GDS) trefa_channel || { rm -f $@; exit 1; }
+$(CHANNEL_LEF): $(CHANNEL) views/lef.tcl views/write_lef.py views/gds_bbox.py views/check_lef.py
+	$(PYTHON) views/write_lef.py $(CHANNEL) trefa_channel $@
+	$(PYTHON) views/check_lef.py $@ $(CHANNEL) trefa_channel || { rm -f $@; exit 1; }
 
 # ============================================================================
 # Tests and sign-off
@@ -151,11 +150,11 @@ test: unit model-test rules signoff
 unit: views
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is signed off, the channel's last, because
-# its rows are simulated on every drawn block.
-BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml)
+# Every configuration in signoff/ is signed off, the channel's and the
+# array's last, because their rows are simulated on the drawn macro.
+BLOCK_CONFIGS := $(CORE) $(BLOCKS:%=signoff/%.toml) signoff/trefa_channel.toml
 
-signoff: pending layout scan-netlist scan-cosim
+signoff: pending layout views scan-netlist scan-cosim
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(ARRAY_CONFIG)
