@@ -1,6 +1,7 @@
 * trefa array_cmrr: worst channel's rejection of a 50 Hz interference on the tissue
 .include "array_fixture.spice"
 .include "../build/scan/trefa_scan.spice"
+.include "array_start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa array_noise: channel 0's input-referred noise at the ADC driver
 .include "array_fixture.spice"
 .include "../build/scan/trefa_scan.spice"
+.include "array_start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa array_xtalk: crosstalk between channels through the shared reference
 .include "array_fixture.spice"
 .include "../build/scan/trefa_scan.spice"
+.include "array_start.spice"
 
 * ============================================================================
 * Sources
