@@ -1,6 +1,7 @@
 * trefa ac: mid-band gain and both corners at every HPSEL code
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

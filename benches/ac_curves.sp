@@ -1,6 +1,7 @@
 * trefa ac_curves: gain against frequency at the four HPSEL codes
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa cmrr: common-mode rejection at 50 Hz through the electrodes
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

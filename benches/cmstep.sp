@@ -1,6 +1,7 @@
 * trefa cmstep: common-mode step response, a cross-check of the loop bench
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa linearity: harmonics of a 10 Hz differential tone from 1 to 10 mV
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * A settling time of 0.8 s moved HD3 at slow_cold by under 0.1% of its value,
 * so 0.3 s is kept. HD2 fell by up to 40%, so it is only an order of magnitude.

@@ -63,6 +63,8 @@ ibrn   0      outn      dc 0  ac 0  180
 vbrc   vcmfb  cmfb_out  dc 0  ac 0
 ibrc   0      vcmfb     dc 0  ac 0
 
+.include "start.spice"
+
 .control
 set num_threads=1
 save outp outn vcmfb i(vbrp) i(vbrn) i(vbrc)

@@ -1,6 +1,7 @@
 * trefa noise: input-referred noise over 1 to 200 Hz, electrodes included
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources
@@ -21,7 +22,6 @@ op
 * Integrated noise
 * ============================================================================
 noise v(outp, outn) vin dec 20 1 200 1
-setplot noise2
 let vn_in_uvrms = inoise_total*1e6
 let vn_out_uvrms = onoise_total*1e6
 echo "vn_in_uvrms = $&vn_in_uvrms"

@@ -1,6 +1,7 @@
 * trefa noise_density: input-referred noise density, electrodes included
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources
@@ -23,7 +24,9 @@ op
 * Density from 1 Hz to 1 kHz
 * ============================================================================
 noise v(outp, outn) vin dec 20 1 1k
-setplot noise1
+* The spectra are the plot before the integrated one, which noise leaves
+* current. Their number depends on the plots made before.
+setplot previous
 wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 

@@ -1,6 +1,7 @@
 * trefa power: idle supply power from a transient
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

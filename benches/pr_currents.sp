@@ -1,6 +1,7 @@
 * trefa pr_currents: DC current through each pseudo-resistor, HPSEL 00
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa psrr: supply rejection at 50 Hz to the differential output
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa recovery: 10 Hz gain after a 50 mV differential electrode step
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * 10 s costs about 2 min of CPU at tt. The gain returns within a few tenths
 * of a second, and the output offset decays by the lower corner, about 1.2 s.

@@ -1,6 +1,7 @@
 * trefa settle_hold: SETTLE held high for 1 s under the 10 Hz tone
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa settle_pulse: 10 Hz gain after an electrode step cleared by SETTLE
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

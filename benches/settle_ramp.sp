@@ -1,6 +1,7 @@
 * trefa settle_ramp: SETTLE high through the supply ramp, released 50 ms later
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa startup: settling after a supply ramp from zero, and gain after it
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa tone: 1 mV at 10 Hz differential over 20 mV at 50 Hz common mode
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

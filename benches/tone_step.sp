@@ -1,6 +1,7 @@
 * trefa tone_step: the tone with HPSEL stepped 00, 11, 00 during the run
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources

@@ -1,6 +1,7 @@
 * trefa tone_trace: inputs and outputs of the tone transient
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources
