@@ -18,7 +18,9 @@ cpn    en    inn    205n
 * ============================================================================
 * Reference current and select pins
 * ============================================================================
-iref   vdd   iref   20n
+* Rows and runs at other reference currents set iref.
+.param iref = 20n
+iref   vdd   iref   {iref}
 rhs0   hs0   hsel0  10k
 rhs1   hs1   hsel1  10k
 rset   st    settle  10k

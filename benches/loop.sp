@@ -3,8 +3,9 @@
 * ============================================================================
 * Supply, reference and select pins
 * ============================================================================
+.param iref = 20n
 vdd    vdd   0     {vdd}
-iref   vdd   iref  20n
+iref   vdd   iref  {iref}
 vhs0   hs0   0     0
 vhs1   hs1   0     0
 vst    st    0     0

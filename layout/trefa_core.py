@@ -232,14 +232,15 @@ rect("ThickGateOx", LX - 2.6, YBL - 1.9, x_loads + 1.8, y_ring + 1.6)
 # three a side with the upper outer site of each side left empty. Top plates
 # are joined across the gaps, and the bottom plates form one VSS sheet.
 MX, MY = 2.5, 52.0
+MIM_SIDE = 35.5
 SITES = [(i, j) for i in range(4) for j in range(2) if (i % 2, j) != (1, 1)]
 for i, j in SITES:
     x, y = MX + 40 * i, MY + 40 * j
-    pcell("cmim", x, y, w="38u", l="38u")
+    pcell("cmim", x, y, w=um(MIM_SIDE), l=um(MIM_SIDE))
     if i % 2 == 0 and (i + 1, j) in SITES:
-        rect("TopMetal1", x + 37.5, y + 17, x + 40.5, y + 21)
+        rect("TopMetal1", x + MIM_SIDE - 1.0, y + 17, x + 40.5, y + 21)
     if j == 0 and (i, j + 1) in SITES:
-        rect("TopMetal1", x + 17, y + 37.5, x + 21, y + 40.5)
+        rect("TopMetal1", x + 17, y + MIM_SIDE - 1.0, x + 21, y + 40.5)
 # The sheet covers the used sites only, because Metal5 wider than 30 um
 # away from a MIM needs slits (Slt.c.M5).
 for i, j in SITES:

@@ -46,15 +46,16 @@ xdio_t  VCMFB  VCMFB  dio_m  VSS  sg13_hv_nmos  w=3.2u  l=4u   as=1.1p   ad=1.1p
 * ============================================================================
 * Band-limiting capacitors
 * ============================================================================
-* Three 2.2 pF units a side, with the 1 pF ADC load and the 1 pF CMFB
-* feedforward capacitor, set the upper corner. A fourth unit a side put the
-* upper corner at 201 Hz at the ff, 1.08 V, 70 C crossing, once the drawn
-* bias had lowered the tail current to keep the tail's headroom.
-xclp1  OUTP  VSS  cap_cmim  w=38u  l=38u
-xclp2  OUTP  VSS  cap_cmim  w=38u  l=38u
-xclp3  OUTP  VSS  cap_cmim  w=38u  l=38u
-xcln1  OUTN  VSS  cap_cmim  w=38u  l=38u
-xcln2  OUTN  VSS  cap_cmim  w=38u  l=38u
-xcln3  OUTN  VSS  cap_cmim  w=38u  l=38u
+* Three 1.9 pF units a side, with the 1 pF ADC load and the 1 pF CMFB
+* feedforward capacitor, set the upper corner. The upper corner follows the
+* reference current, so the units are sized to centre its spread from 15 nA
+* at the ff, 1.08 V, 70 C crossing to 25 nA at ss, 1.32 V, 0 C in the 200 to
+* 600 Hz window. 38 um units left it at 192 Hz at the low end.
+xclp1  OUTP  VSS  cap_cmim  w=35.5u  l=35.5u
+xclp2  OUTP  VSS  cap_cmim  w=35.5u  l=35.5u
+xclp3  OUTP  VSS  cap_cmim  w=35.5u  l=35.5u
+xcln1  OUTN  VSS  cap_cmim  w=35.5u  l=35.5u
+xcln2  OUTN  VSS  cap_cmim  w=35.5u  l=35.5u
+xcln3  OUTN  VSS  cap_cmim  w=35.5u  l=35.5u
 
 .ends trefa_ota
