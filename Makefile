@@ -48,11 +48,15 @@ schematic: layout
 	$(SIGNOFF) sim $(CONFIG) ac noise cmrr psrr power tone loop startup pr_currents settle_pulse \
 	    --schematic -j 4 --out build/schematic
 
-# Each block's shortest benches at the crossings of the specification's ranges
+# The channel's shorter benches at the crossings of the specification's
+# ranges, with 15, 20 and 25 nA of reference current. The CPU time goes
+# beside the run folder, which signoff empties first.
 crossings: layout
-	$(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
-	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold \
-	    --samples 0 -j 2 --out build/crossings
+	/usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/crossings.cpu \
+	  $(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
+	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at iref=15n,20n,25n \
+	    --samples 0 -j 2 --out build/crossings; status=$$?; \
+	cat build/crossings.cpu; exit $$status
 
 # ============================================================================
 # Datasheet runs and plots

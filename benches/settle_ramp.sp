@@ -32,6 +32,14 @@ set final_plot = $curplot
 * ============================================================================
 * Start from zero
 * ============================================================================
+* The nodesets would also be the outputs' start in a transient with uic, so
+* they return to 0 V, where every node of such a start begins. Reset clears
+* the saves, which are made again.
+alterparam start_outp = 0
+alterparam start_outn = 0
+reset
+save outp outn xdut.gp xdut.gn vdd
+
 * As in startup, the transient from zero runs with the usual abstol and a
 * 1 us first step, and first-order integration as in settle_pulse.
 option abstol=1e-12

@@ -6,7 +6,9 @@
 * operating point at the configuration's gmin of 1e-18, although the circuit
 * has one there. A first solution at gmin 1e-15 gives both outputs as
 * nodesets, and reset restores the configuration's options for the bench.
-* Reset also clears every save, so the bench's saves must follow it.
+* Reset also clears every save, so the bench's saves must follow it. A
+* transient with uic starts each nodeset node at its nodeset, so a bench that
+* starts from zero sets both back to 0 V first.
 
 .param start_outp = 0.45  start_outn = 0.45
 .nodeset v(outp)={start_outp}  v(outn)={start_outn}

@@ -35,6 +35,14 @@ set final_plot = $curplot
 set vdd_level = "$&final_vdd"
 echo "final_vocm_v = $&final_vocm"
 
+* The nodesets would also be the outputs' start in a transient with uic, so
+* they return to 0 V, where every node of such a start begins. Reset clears
+* the saves, which are made again.
+alterparam start_outp = 0
+alterparam start_outn = 0
+reset
+save outp outn vdd xdut.gp xdut.gn xdut.xpr.fast
+
 * The femtoamp tolerance that the operating point needs makes the transient
 * from zero crawl for minutes, so the starts run with the usual one.
 option abstol=1e-12
