@@ -434,7 +434,8 @@ only small-signal admittances.
 After the band-limiting change, the ac bench at the ff, 1.32 V, 0 C crossing
 found no operating point (gmin stepping, source stepping and the transient
 fallback all failed). The same bench had converged there with four MIM
-units a side. The case is listed in the crossings record and was not mended.
+units a side. The case is listed in the crossings record and was not mended
+then. Section 61 mends it.
 
 49. Run time of the 1 s SETTLE hold
 ===================================
@@ -590,3 +591,81 @@ point with KLU (gmin stepping and source stepping failed, and the
 transient fallback ran past 11 minutes), and KLU moved the nominal tt
 figure from 84.92 to 82.74 dB. The bench keeps the default solver, and the
 CI time stays open.
+
+61. Operating point at the ff, 1.32 V, 0 C crossing, mended
+============================================================
+
+The loss of the operating point that section 48 records was rerun on the ac
+bench with every block extracted (the three well-junction estimates in
+place): dynamic and true gmin stepping, source stepping and the transient
+fallback failed twice, after 568 s of CPU. The same deck, run by ngspice 45
+with its operating point alone, showed the following.
+
+- ``option gmin=1e-15`` inside ``.control`` takes effect: the operating
+  point converged by dynamic gmin stepping in 2.9 s, with OUTP and OUTN at
+  0.601 V and VCM at 0.613 V.
+- A second ``op`` does not start from the first one's solution. After
+  ``option gmin=1e-18`` it began gmin stepping from zero and failed as
+  before.
+- Nodesets on every node at the 1e-15 solution gave the solution at 1e-18 in
+  14 iterations, and the ac analysis that followed needed no stepping. Nodesets
+  on OUTP, OUTN and VCM at that solution, or on OUTP and OUTN alone at
+  0.6 V, let dynamic gmin stepping converge.
+- Nodesets of 0.3 V on OUTP and OUTN made gmin and source stepping fail,
+  and the transient fallback then returned a false operating point with
+  both outputs at 8 mV. At gmin 1e-15 the same 0.3 V nodesets did no harm.
+
+The nodesets are therefore taken from a solution, never from a fixed guess.
+Every channel bench includes ``benches/start.spice``, whose own control
+block runs before the bench's: it solves the operating point at gmin 1e-15,
+passes OUTP and OUTN to the nodesets by ``alterparam``, and calls ``reset``,
+which restores the configuration's options (gmin 1e-18) and clears the
+saves, so every bench saves its nodes after it. ngspice 45 reads an
+``.include`` inside ``.control`` and runs the control blocks in the order of
+the deck. The bench then converges at the crossing with and without the
+well-junction estimates, at 15, 20 and 25 nA of reference current, in
+about 20 s.
+
+At the three signed-off corners the figures that rest on femtoamp currents
+moved within the operating point's own tolerance (relative 1e-4 of about
+0.46 V at tt). v(GP) - v(OUTN) at tt went from -0.558 to -0.490 mV; at a
+relative tolerance of 1e-5 both starts give -0.494 and -0.501 mV. At 1e-6
+gmin stepping failed from either start, and the transient fallback again
+returned the outputs at 11 mV. Noise and both loops were unchanged in every
+printed digit.
+
+62. Noise plots renumbered by the start
+=======================================
+
+Once the start was included, the noise bench lost its integrated figures
+at every corner, because the ``reset`` in the start made ngspice number the
+noise plots 2 and 3, and ``setplot noise2`` chose the spectra. The noise
+bench now reads the integrated plot that the analysis leaves current, and
+the density bench takes the plot before it.
+
+63. Output nodesets in the starts from zero
+===========================================
+
+In the first run of ``make crossings`` with the start, the 100 ms supply
+ramp of the startup bench at ss, 1.32 V, 0 C stopped at 'timestep too
+small' at 15 and 25 nA of reference current. A transient with ``uic``
+begins each node that has a nodeset at that nodeset, so the outputs started
+at their operating point with the supply at 0 V. The startup and settle_ramp
+benches now set both nodesets to 0 V, and reset, after their operating
+point and before the starts from zero. Every node then begins at 0 V as
+before. At tt the startup bench gives the figures of the bench without the
+start to every printed digit, and settle_ramp's errors from its operating
+point move by under 0.07 mV, as in section 61.
+
+64. Upper corner with the reference current 25% low
+===================================================
+
+The upper corner follows the OTA's tail current, and so the reference
+current. With three 38 um band-limiting units a side it spanned 192.2 Hz
+(ff, 1.08 V, 70 C, 15 nA) to 513.4 Hz (ss, 1.32 V, 0 C, 25 nA) over the
+three corners and the four crossings, every block extracted, below the
+window's 200 Hz at one end. The spread (a ratio of 2.67) fits the window (a
+ratio of 3) only when centred. Units of 35.5 um (1.9 pF, 13% less) give
+211.4 to 563.1 Hz, a margin of 6% at each end, and put the upper corner at
+tt from 320.5 to 352.1 Hz at 20 nA. The drawing keeps its 40 um sites, and
+LVS and DRC of the core still pass.
