@@ -10,6 +10,8 @@
 * transient with uic starts each nodeset node at its nodeset, so a bench that
 * starts from zero sets both back to 0 V first.
 
+* The defaults serve the first solution alone, which 0.3 and 0.66 V led to
+* the same point.
 .param start_outp = 0.45  start_outn = 0.45
 .nodeset v(outp)={start_outp}  v(outn)={start_outn}
 
