@@ -32,11 +32,12 @@ set final_plot = $curplot
 * ============================================================================
 * Start from zero
 * ============================================================================
-* The nodesets would also be the outputs' start in a transient with uic, so
+* The nodesets would also be their nodes' start in a transient with uic, so
 * they return to 0 V, where every node of such a start begins. Reset clears
 * the saves, which are made again.
 alterparam start_outp = 0
 alterparam start_outn = 0
+alterparam start_iref = 0
 reset
 save outp outn xdut.gp xdut.gn vdd
 

@@ -35,11 +35,12 @@ set final_plot = $curplot
 set vdd_level = "$&final_vdd"
 echo "final_vocm_v = $&final_vocm"
 
-* The nodesets would also be the outputs' start in a transient with uic, so
+* The nodesets would also be their nodes' start in a transient with uic, so
 * they return to 0 V, where every node of such a start begins. Reset clears
 * the saves, which are made again.
 alterparam start_outp = 0
 alterparam start_outn = 0
+alterparam start_iref = 0
 reset
 save outp outn vdd xdut.gp xdut.gn xdut.xpr.fast
 
