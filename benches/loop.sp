@@ -64,7 +64,31 @@ ibrn   0      outn      dc 0  ac 0  180
 vbrc   vcmfb  cmfb_out  dc 0  ac 0
 ibrc   0      vcmfb     dc 0  ac 0
 
-.include "start.spice"
+* ============================================================================
+* Start
+* ============================================================================
+* As benches/start.spice, which the other benches include, on this bench's
+* own VCM net.
+.param start_outp = 0.45  start_outn = 0.45  start_vcm = 0.45
+.nodeset v(outp)={start_outp}  v(outn)={start_outn}  v(vcm)={start_vcm}
+
+.control
+set num_threads=1
+option gmin=1e-16
+op
+let start_outp_v = v(outp)
+let start_outn_v = v(outn)
+let start_vcm_v = v(vcm)
+let start_low = 0.1
+let start_high = v(vdd) - 0.1
+if start_outp_v < start_low or start_outn_v < start_low or start_outp_v > start_high or start_outn_v > start_high
+  echo "Error: the first solution puts the outputs at $&start_outp_v and $&start_outn_v V"
+end
+alterparam start_outp = $&start_outp_v
+alterparam start_outn = $&start_outn_v
+alterparam start_vcm = $&start_vcm_v
+reset
+.endc
 
 .control
 set num_threads=1

@@ -37,7 +37,7 @@ set final_plot = $curplot
 * the saves, which are made again.
 alterparam start_outp = 0
 alterparam start_outn = 0
-alterparam start_iref = 0
+alterparam start_vcm = 0
 reset
 save outp outn xdut.gp xdut.gn vdd
 

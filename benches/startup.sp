@@ -40,7 +40,7 @@ echo "final_vocm_v = $&final_vocm"
 * the saves, which are made again.
 alterparam start_outp = 0
 alterparam start_outn = 0
-alterparam start_iref = 0
+alterparam start_vcm = 0
 reset
 save outp outn vdd xdut.gp xdut.gn xdut.xpr.fast
 
