@@ -1,6 +1,7 @@
 * trefa settle_ramp: SETTLE high through the supply ramp, released 50 ms later
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources
@@ -31,6 +32,15 @@ set final_plot = $curplot
 * ============================================================================
 * Start from zero
 * ============================================================================
+* The nodesets would also be their nodes' start in a transient with uic, so
+* they return to 0 V, where every node of such a start begins. Reset clears
+* the saves, which are made again.
+alterparam start_outp = 0
+alterparam start_outn = 0
+alterparam start_vcm = 0
+reset
+save outp outn xdut.gp xdut.gn vdd
+
 * As in startup, the transient from zero runs with the usual abstol and a
 * 1 us first step, and first-order integration as in settle_pulse.
 option abstol=1e-12

@@ -1,6 +1,7 @@
 * trefa startup: settling after a supply ramp from zero, and gain after it
 .include "leaves.spice"
 .include "fixture.spice"
+.include "start.spice"
 
 * ============================================================================
 * Sources
@@ -33,6 +34,15 @@ let final_vdd = v(vdd)
 set final_plot = $curplot
 set vdd_level = "$&final_vdd"
 echo "final_vocm_v = $&final_vocm"
+
+* The nodesets would also be their nodes' start in a transient with uic, so
+* they return to 0 V, where every node of such a start begins. Reset clears
+* the saves, which are made again.
+alterparam start_outp = 0
+alterparam start_outn = 0
+alterparam start_vcm = 0
+reset
+save outp outn vdd xdut.gp xdut.gn xdut.xpr.fast
 
 * The femtoamp tolerance that the operating point needs makes the transient
 * from zero crawl for minutes, so the starts run with the usual one.
