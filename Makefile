@@ -56,7 +56,7 @@ crossings: layout
 	/usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/crossings.cpu \
 	  $(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
 	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at iref=15n,20n,25n \
-	    --samples 0 -j 2 --out build/crossings; status=$$?; \
+	    --samples 0 -j 4 --out build/crossings; status=$$?; \
 	cat build/crossings.cpu; exit $$status
 
 # ============================================================================
