@@ -23,7 +23,7 @@ HEADER = """\
 # signoff sim signoff/trefa.toml offset --samples {samples} at each corner
 # ({source}). benches/model.py gives the model its corner's row.
 """
-SOURCE = "every leaf block extracted"
+SOURCE = "the drawn macro extracted"
 
 
 class OffsetError(Exception):
