@@ -172,39 +172,84 @@ wide-metal spacing rules on the five built GDS files and finds no
 violation. trefa_cmfb holds no N+ area outside a well, and trefa_caps holds
 no Activ at all.
 
-### 3.1 Floorplan
+### 3.1 The channel macro
 
-The blocks are not yet assembled into one drawn channel. `trefa_channel`
-carries estimated wire loads between them, at 0.1 fF per um, from the
-following floorplan (um). GP and GN leave the capacitor array at its right
-edge beside the OTA inputs, and OUTP and OUTN return to the array's Cf units
-and the pseudo-resistors.
+An integrator places the channel as one hard macro, `trefa_channel`.
+`layout/trefa_channel.py` places the five drawn blocks as instances of their
+own GDS and joins them with straight wires at given coordinates, with no
+router. The four block scripts draw with the small set of primitives in
+`layout/primitives.py` (rectangle, wire, via, PCell instance, label). `make
+layout` writes `build/gds/trefa_channel.gds` after the five blocks, and
+`make views` writes its LEF abstract, `build/lef/trefa_channel.lef`, with
+Magic. Neither is committed. The xschem symbol `spice/trefa_channel.sym`
+holds the ten pins in the port order of the netlist.
+
+The macro measures 550.0 by 348.0 um (191,400 um2). The floorplan is shown
+below (um). The pseudo-resistor block is turned by 90 degrees and the OTA is
+mirrored, so that both face the capacitor array's GP and GN edge. GP and GN
+run side by side in Metal3 at a 1 um pitch through the 5 um gap between the
+array and those two blocks, and no other wire enters that gap. A VSS ring
+(Metal4, 3 um wide) runs along the edge, and a VDD ring (Metal4) runs 4 um
+inside it, with straps into each block.
 
 ```
- 345 +-------------------------+----------------------+
-     |                         |  trefa_pseudores     |
-     |                         |  127 x 125           |
- 215 |                         +----------------------+------------+
-     |   trefa_caps            |  trefa_ota           | trefa_cmfb |
- INP-|   295 x 330      GP, GN |  163 x 130           | 66 x 57    |
- INN-|              OUTP, OUTN |                      |            |
-  80 |                         +----------------------+------------+
-     |                         |  trefa_bias 76 x 70  |
-   0 +-------------------------+----------------------+
-     0                        305                    468          544
+ 348 +--------------------------------------------------------+
+     |                            trefa_ota         |         |
+ INP-|                            163 x 131         | trefa_  |-OUTP
+     |   trefa_caps        GP GN                    | cmfb    |
+     |   295 x 330          | |  -------------------+ 66 x 57 |
+     |                      | |  trefa_pseudores   |          |
+     |                      | |  125 x 127         | trefa_   |
+ INN-|                      | |  (turned 90 deg)   | bias     |-OUTN
+   0 +----------------------+-+--------------------+----------+
+     0                    304 309                434 438  514  550
+              SETTLE 350, HPSEL0 360, HPSEL1 374, IREF 513 (bottom edge)
 ```
 
-The estimated wires are listed in the following table.
+The pins are listed in the following table, from `layout/trefa_channel.py`
+and the LEF abstract.
 
-| Net | Length | Load |
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| INP | left | TopMetal1 | y 331.2 to 334.2 |
+| INN | left | TopMetal1 | y 14.0 to 17.0 |
+| OUTP | right | TopMetal2 | y 336.2 to 339.2 |
+| OUTN | right | TopMetal2 | y 9.0 to 12.0 |
+| HPSEL0 | bottom | Metal3 | x 359.8 to 360.2 |
+| HPSEL1 | bottom | Metal3 | x 373.8 to 374.2 |
+| SETTLE | bottom | Metal3 | x 349.81 to 350.19 |
+| IREF | bottom | Metal3 | x 513.28 to 513.68 |
+| VDD | ring | Metal4 | 4 to 7 um inside the edge |
+| VSS | ring | Metal4 | 0 to 3 um inside the edge |
+
+`signoff run signoff/trefa_channel.toml` judges the macro alone: zero
+errors in the kit's DRC deck, an LVS match (502 devices, 10 ports), the
+LEF abstract, and the input-referred noise of the extracted macro at the
+three corners (section 2). Its planted fault crosses OUTP and OUTN on their
+way to the pseudo-resistors in the assembly script, and LVS catches it. The
+project's rule script (`make rules`) finds no violation on the macro.
+
+The wires of the assembly add 409 fF to the 3,836 fF of the five blocks'
+own wiring (Magic's extraction of the macro, 4,245 fF). They replaced the
+estimated loads that `trefa_channel` carried before the macro was drawn, as
+listed in the following table.
+
+| Net | Drawn wires | Former estimate |
 |---|---|---|
-| GP, GN | 130 um each | 13 fF each |
-| OUTP, OUTN | 200 um each | 20 fF each |
-| VCM | 250 um | 25 fF |
-| VCMFB | 60 um | 6 fF |
-| IBP | 80 um | 8 fF |
-| IBPC | 200 um | 20 fF |
-| IREP | 200 um | 20 fF |
+| GP | 13.7 fF | 13 fF |
+| GN | 11.5 fF | 13 fF |
+| OUTP | 53.1 fF | 20 fF |
+| OUTN | 52.6 fF | 20 fF |
+| VCM | 30.3 fF | 25 fF |
+| VCMFB | 1.3 fF | 6 fF |
+| IBP | 12.8 fF | 8 fF |
+| IBPC | 8.2 fF | 20 fF |
+| IREP | 19.9 fF | 20 fF |
+
+GP and GN couple no measurable capacitance (under 1 aF) to HPSEL0, HPSEL1
+and SETTLE.
+
+![trefa_channel](doc/trefa_channel.png)
 
 ![trefa_ota](doc/trefa_ota.png)
 ![trefa_cmfb](doc/trefa_cmfb.png)
@@ -443,10 +488,13 @@ benches that the table names.
 
 | Target | Runs |
 |---|---|
-| `make rules` | LU.b and the wide-metal spacing rules on the five built GDS files |
-| `make plots` | the PNG of each of the five drawn cells in `doc/` |
+| `make rules` | LU.b and the wide-metal spacing rules on the five blocks' and the macro's GDS files |
+| `make plots` | the PNG of each of the five drawn cells and of the macro in `doc/` |
+| `make views` | the macro's LEF abstract by Magic, read back by OpenROAD (also part of `make test`) |
+| `make wells` | the schematic-only well-junction bench at fast_hot (section 6) |
+| `make offset` | the offset bench over 30 mismatch samples at each corner, and the model's offset table `benches/model/offset.txt` |
 | `make schematic` | every row's bench on the schematic of the whole channel |
-| `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges, every block extracted |
+| `make crossings` | ac, noise, loop and startup at the four crossings of the specification's ranges at 15, 20 and 25 nA, the macro extracted |
 | `make noise-shares` | the noise bench on the schematic at the three corners, summed by device group |
 | `make records` | the common-mode step and the HPSEL step during the tone, and a 60 s noise record of the model with its spectrum |
 | `make settle-edges` | SETTLE held through the supply ramp, held for 1 s under the tone, and pulsed at HPSEL 11, at the three corners (the 1 s hold does not finish within its 60 minutes at fast_hot, so the target exits non-zero) |
@@ -480,9 +528,22 @@ are thick-oxide instead, each for the reason given.
 Every n-well on a node carried by less than 1 nA carries the kit's isolbox,
 with its isosub tied to its NWell. It is no drawn device, but an estimate of
 the well's junction to the substrate, which the MOS models and the kit's
-extraction leave out. The estimates for the pseudo-resistor wells (on OUTP,
-OUTN and VCM) sit in `trefa_channel`, sized from the drawn wells, so that
-every configuration simulates them.
+extraction leave out. The pseudo-resistor wells sit on OUTP, OUTN and VCM,
+which are driven nodes, and the drawn macro has no device to match an
+estimate there in LVS, so their estimates (sized from the drawn wells) live
+in the schematic-only bench `wells` (`make wells`). It solves the channel's
+top level with and without them at fast_hot, and gave the figures in the
+following table.
+
+| Well | Leakage | Current that holds the node | Share |
+|---|---|---|---|
+| OUTP (4.9 by 7.64 um) | 0.327 pA | 74.2 nA, OTA output branch | 4.4 ppm |
+| OUTN (4.9 by 7.64 um) | 0.327 pA | 74.2 nA, OTA output branch | 4.4 ppm |
+| VCM (20.94 by 7.64 um) | 0.833 pA | 11.54 nA, VCM stack | 72 ppm |
+
+The wells move VCM by -5.9 uV, OUTP by -7.1 uV and OUTN by -5.1 uV. The
+differential part (-2 uV) is of the order of the bench's resolution (TREFA
+design notes, section 66).
 
 The CMFB is instantiated beside the OTA in `trefa_channel`, and VCMFB is a
 port of both, so that the loop bench can open the common-mode loop at the
