@@ -33,14 +33,16 @@ parameter, and the run sets it with ``--at iref=15n,20n,25n``.
 2. Operating point
 ==================
 
-At ff_high_cold, with every block extracted, ngspice's own gmin stepping
-loses the operating point at the configuration's gmin of 1e-18, although
-the circuit has one there. Every channel bench therefore includes
-``benches/start.spice``, which solves the operating point once at gmin
-1e-15 and gives the two outputs of that solution to the solver as nodesets.
-The bench's own analyses then run at gmin 1e-18. Before a transient that
-starts from zero, the startup and settle_ramp benches set both nodesets to
-0 V. The experiments behind the start are in TREFA design notes, section 67.
+At ff_high_cold, with every block extracted and the three well-junction
+estimates in the channel, ngspice's own gmin stepping lost the operating
+point at the configuration's gmin of 1e-18, although the circuit has one
+there. Every channel bench therefore includes ``benches/start.spice``, which
+solves the operating point once at gmin 1e-16 and gives OUTP, OUTN and VCM
+of that solution to the solver as nodesets. The bench's own analyses then
+run at gmin 1e-18. Before a transient that starts from zero, the startup and
+settle_ramp benches set the nodesets to 0 V. The experiments behind the
+start are in TREFA design notes, section 67. With the start, every bench
+of section 3 gives its figures at every crossing.
 
 3. Results
 ==========
@@ -48,16 +50,15 @@ starts from zero, the startup and settle_ramp benches set both nodesets to
 Every figure in this section is from one run of ``make crossings``, which
 runs ``signoff sim crossings/trefa_crossings.toml ac noise loop startup
 --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at
-iref=15n,20n,25n --samples 0 -j 2``, on the design at the commit that holds
-this record. In that run all five leaf blocks (trefa_ota, trefa_cmfb,
-trefa_caps, trefa_pseudores and trefa_bias) were simulated from their
-extraction (Magic, capacitance). The level above them was
-``spice/trefa_channel.spice`` as a schematic, with its three isolbox
-well-junction estimates (on OUTP, OUTN and VCM) and its nine estimated wire
-capacitors, and the loop bench places the same blocks and estimates itself.
-Each output carries 1 pF, and each input is driven through the Randles
-electrode model. The run took 1,083 s of CPU and 550 s of wall time on two
-cores.
+iref=15n,20n,25n --samples 0 -j 4``, on the design at the commit that holds
+this record. In that run the channel was simulated from the Magic
+extraction (capacitance) of the drawn macro ``trefa_channel``, the wires
+between its five blocks included, with no well-junction estimate. The loop
+bench opens both loops between the blocks, so it places the five blocks
+itself, each from its own extraction, with its own wire and well-junction
+estimates. Each output carries 1 pF, and each input is driven through the
+Randles electrode model. The run took 1,455 s of CPU and 533 s of wall
+time on four cores.
 
 Every locked row holds at every crossing and every reference current. The
 figures are given at HPSEL 00 unless a code is named. Start 1 and 2 follow a
@@ -73,37 +74,37 @@ The benches gave the following figures at ff_low_hot.
 ==============================  ========  ========  ========  ============
 Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
-Gain at 20 Hz (dB)                39.488    39.497    39.497  38.5 to 40.5
-Upper corner (Hz)                  211.4     273.6     335.3  200 to 600
-Lower corner, 00 (Hz)             0.3088    0.3368    0.3665  at most 1
-Lower corner, 01 (Hz)             0.6517    0.7778    0.9031
+Gain at 20 Hz (dB)                39.489    39.498    39.498  38.5 to 40.5
+Upper corner (Hz)                  210.9     272.9     334.5  200 to 600
+Lower corner, 00 (Hz)             0.3088    0.3369    0.3667  at most 1
+Lower corner, 01 (Hz)             0.6517    0.7780    0.9033
 Lower corner, 10 (Hz)              2.164     2.714     3.262
-Lower corner, 11 (Hz)              7.643     9.750    11.836
-Ratio 01 to 00                     2.110     2.309     2.464
-Ratio 10 to 01                     3.320     3.490     3.612
+Lower corner, 11 (Hz)              7.643     9.750    11.837
+Ratio 01 to 00                     2.111     2.310     2.464
+Ratio 10 to 01                     3.320     3.489     3.611
 Ratio 11 to 10                     3.532     3.592     3.629
-v(GP) - v(OUTN) (mV)              -1.263    -1.119    -1.033
-v(GN) - v(OUTP) (mV)              -1.236    -1.102    -0.989
+v(GP) - v(OUTN) (mV)              -1.254    -1.098    -0.971
+v(GN) - v(OUTP) (mV)              -1.284    -1.117    -1.021
 Replica VSD, 00 (mV)               454.4     438.2     424.3
 Replica VSD, 11 (mV)               455.1     438.6     424.6
-VCM (V)                           0.4563    0.4395    0.4254
+VCM (V)                           0.4563    0.4395    0.4255
 Output common mode (V)            0.4431    0.4265    0.4126
 OTA tail VSD, 00 (mV)              219.0     223.0     226.8
 OTA tail VSD, 11 (mV)              217.8     221.9     225.9
-Input noise (uVrms)                5.184     4.834     4.596  at most 7
-Output noise (uVrms)               460.5     438.8     421.7
+Input noise (uVrms)                5.185     4.835     4.597  at most 7
+Output noise (uVrms)               460.5     438.8     421.8
 Electrode Rs share (uVrms)         0.218     0.217     0.216
 Differential unity gain (Hz)       201.8     261.3     319.9
 Differential margin (deg)           92.7      92.8      92.9  at least 45
 CM unity gain (kHz)                10.04     12.42     14.68
 CM margin (deg)                     77.1      74.7      72.7  at least 45
 CM gain margin (dB)                 40.5      39.9      39.4
-Settling, start 1 (ms)             27.81     21.88     18.11  at most 200
-Settling, start 2 (ms)             27.81     21.85     18.08  at most 200
-Settling, start 3 (ms)             23.18     16.93     12.62  at most 200
-Gain after start 1 (dB)           39.495    39.487    39.476
-Gain after start 2 (dB)           39.494    39.487    39.475
-Gain after start 3 (dB)           39.495    39.487    39.475
+Settling, start 1 (ms)             27.81     21.89     18.12  at most 200
+Settling, start 2 (ms)             27.81     21.90     18.08  at most 200
+Settling, start 3 (ms)             23.18     16.93     12.63  at most 200
+Gain after start 1 (dB)           39.496    39.488    39.477
+Gain after start 2 (dB)           39.496    39.488    39.477
+Gain after start 3 (dB)           39.496    39.488    39.477
 Final output common mode (V)      0.4431    0.4265    0.4126
 ==============================  ========  ========  ========  ============
 
@@ -115,37 +116,37 @@ The benches gave the following figures at ss_high_cold.
 ==============================  ========  ========  ========  ============
 Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
-Gain at 20 Hz (dB)                39.532    39.530    39.525  38.5 to 40.5
-Upper corner (Hz)                  351.7     459.2     563.1  200 to 600
-Lower corner, 00 (Hz)             0.1743    0.2305    0.2854  at most 1
-Lower corner, 01 (Hz)             0.8499    1.1163    1.3781
-Lower corner, 10 (Hz)              4.027     5.278     6.504
-Lower corner, 11 (Hz)             15.450    20.233    24.904
-Ratio 01 to 00                     4.875     4.843     4.829
-Ratio 10 to 01                     4.739     4.728     4.720
-Ratio 11 to 10                     3.836     3.834     3.829
-v(GP) - v(OUTN) (mV)              -0.223    -0.173    -0.173
-v(GN) - v(OUTP) (mV)              -0.262    -0.153    -0.104
+Gain at 20 Hz (dB)                39.533    39.531    39.526  38.5 to 40.5
+Upper corner (Hz)                  350.5     457.8     561.3  200 to 600
+Lower corner, 00 (Hz)             0.1745    0.2307    0.2855  at most 1
+Lower corner, 01 (Hz)             0.8502    1.1166    1.3784
+Lower corner, 10 (Hz)              4.028     5.278     6.505
+Lower corner, 11 (Hz)             15.450    20.233    24.905
+Ratio 01 to 00                     4.872     4.840     4.828
+Ratio 10 to 01                     4.738     4.727     4.719
+Ratio 11 to 10                     3.836     3.833     3.828
+v(GP) - v(OUTN) (mV)              -0.113    -0.081    -0.064
+v(GN) - v(OUTP) (mV)              -0.266    -0.136    -0.184
 Replica VSD, 00 (mV)               522.3     506.8     493.8
 Replica VSD, 11 (mV)               522.5     506.9     494.0
 VCM (V)                           0.5223    0.5067    0.4938
 Output common mode (V)            0.5155    0.5000    0.4870
-OTA tail VSD, 00 (mV)              163.9     168.9     173.5
+OTA tail VSD, 00 (mV)              163.9     168.8     173.5
 OTA tail VSD, 11 (mV)              163.7     168.7     173.4
-Input noise (uVrms)                4.341     4.093     3.935  at most 7
-Output noise (uVrms)               402.3     382.3     368.5
+Input noise (uVrms)                4.342     4.094     3.936  at most 7
+Output noise (uVrms)               402.4     382.4     368.6
 Electrode Rs share (uVrms)         0.193     0.193     0.192
 Differential unity gain (Hz)       338.0     440.7     540.5
 Differential margin (deg)           92.4      92.5      92.6  at least 45
 CM unity gain (kHz)                14.38     17.90     21.20
 CM margin (deg)                     70.5      67.8      65.7  at least 45
 CM gain margin (dB)                 38.9      38.4      38.1
-Settling, start 1 (ms)             26.10     20.00     16.32  at most 200
-Settling, start 2 (ms)             26.09     20.03     16.31  at most 200
+Settling, start 1 (ms)             26.10     20.05     16.33  at most 200
+Settling, start 2 (ms)             26.10     20.03     16.30  at most 200
 Settling, start 3 (ms)             23.18     16.88     12.78  at most 200
-Gain after start 1 (dB)           39.533    39.521    39.507
-Gain after start 2 (dB)           39.532    39.520    39.506
-Gain after start 3 (dB)           39.533    39.521    39.507
+Gain after start 1 (dB)           39.534    39.522    39.508
+Gain after start 2 (dB)           39.535    39.522    39.508
+Gain after start 3 (dB)           39.534    39.522    39.508
 Final output common mode (V)      0.5155    0.5000    0.4870
 ==============================  ========  ========  ========  ============
 
@@ -157,37 +158,37 @@ The benches gave the following figures at ss_low_hot.
 ==============================  ========  ========  ========  ============
 Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
-Gain at 20 Hz (dB)                39.491    39.478    39.446  38.5 to 40.5
-Upper corner (Hz)                  227.9     299.1     369.3  200 to 600
-Lower corner, 00 (Hz)             0.2593    0.2937    0.3262  at most 1
-Lower corner, 01 (Hz)             0.6044    0.7395    0.8707
+Gain at 20 Hz (dB)                39.491    39.479    39.447  38.5 to 40.5
+Upper corner (Hz)                  227.4     298.4     368.4  200 to 600
+Lower corner, 00 (Hz)             0.2594    0.2938    0.3263  at most 1
+Lower corner, 01 (Hz)             0.6046    0.7397    0.8708
 Lower corner, 10 (Hz)              2.081     2.666     3.239
 Lower corner, 11 (Hz)              7.477     9.733    11.918
-Ratio 01 to 00                     2.331     2.518     2.669
-Ratio 10 to 01                     3.442     3.605     3.720
-Ratio 11 to 10                     3.594     3.651     3.680
-v(GP) - v(OUTN) (mV)              -1.236    -1.041    -0.912
-v(GN) - v(OUTP) (mV)              -1.232    -1.049    -0.925
+Ratio 01 to 00                     2.330     2.518     2.668
+Ratio 10 to 01                     3.442     3.604     3.720
+Ratio 11 to 10                     3.593     3.650     3.679
+v(GP) - v(OUTN) (mV)              -1.182    -1.019    -0.884
+v(GN) - v(OUTP) (mV)              -1.256    -1.035    -0.906
 Replica VSD, 00 (mV)               359.6     341.2     326.0
 Replica VSD, 11 (mV)               359.8     341.5     326.3
 VCM (V)                           0.3599    0.3415    0.3263
 Output common mode (V)            0.3520    0.3336    0.3184
 OTA tail VSD, 00 (mV)              208.7     213.5     218.1
-OTA tail VSD, 11 (mV)              207.5     212.5     217.3
-Input noise (uVrms)                5.320     4.969     4.738  at most 7
-Output noise (uVrms)               477.5     453.5     434.7
+OTA tail VSD, 11 (mV)              207.5     212.5     217.2
+Input noise (uVrms)                5.321     4.970     4.739  at most 7
+Output noise (uVrms)               477.6     453.5     434.8
 Electrode Rs share (uVrms)         0.217     0.217     0.216
 Differential unity gain (Hz)       217.9     285.0     350.4
 Differential margin (deg)           92.7      92.9      93.2  at least 45
 CM unity gain (kHz)                10.45     13.05     15.47
 CM margin (deg)                     78.0      75.3      73.2  at least 45
 CM gain margin (dB)                 40.5      39.9      39.5
-Settling, start 1 (ms)             33.77     26.05     21.26  at most 200
-Settling, start 2 (ms)             33.75     26.04     21.26  at most 200
+Settling, start 1 (ms)             33.75     26.05     21.29  at most 200
+Settling, start 2 (ms)             33.75     26.02     21.27  at most 200
 Settling, start 3 (ms)             29.12     21.07     15.88  at most 200
-Gain after start 1 (dB)           39.495    39.462    39.409
-Gain after start 2 (dB)           39.495    39.461    39.408
-Gain after start 3 (dB)           39.495    39.462    39.409
+Gain after start 1 (dB)           39.496    39.463    39.410
+Gain after start 2 (dB)           39.497    39.463    39.410
+Gain after start 3 (dB)           39.496    39.463    39.410
 Final output common mode (V)      0.3520    0.3336    0.3184
 ==============================  ========  ========  ========  ============
 
@@ -199,37 +200,37 @@ The benches gave the following figures at ff_high_cold.
 ==============================  ========  ========  ========  ============
 Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
-Gain at 20 Hz (dB)                39.528    39.532    39.532  38.5 to 40.5
-Upper corner (Hz)                  286.8     380.7     473.2  200 to 600
-Lower corner, 00 (Hz)             0.1531    0.2045    0.2557  at most 1
-Lower corner, 01 (Hz)             0.7589    1.0067    1.2524
-Lower corner, 10 (Hz)              3.630     4.807     5.969
+Gain at 20 Hz (dB)                39.529    39.533    39.533  38.5 to 40.5
+Upper corner (Hz)                  285.9     379.5     471.7  200 to 600
+Lower corner, 00 (Hz)             0.1532    0.2048    0.2559  at most 1
+Lower corner, 01 (Hz)             0.7589    1.0069    1.2530
+Lower corner, 10 (Hz)              3.631     4.807     5.970
 Lower corner, 11 (Hz)             13.874    18.367    22.812
-Ratio 01 to 00                     4.956     4.924     4.898
-Ratio 10 to 01                     4.784     4.775     4.766
-Ratio 11 to 10                     3.822     3.821     3.822
-v(GP) - v(OUTN) (mV)              -0.289    -0.251    -0.146
-v(GN) - v(OUTP) (mV)              -0.369    -0.298    -0.193
+Ratio 01 to 00                     4.952     4.917     4.897
+Ratio 10 to 01                     4.784     4.774     4.764
+Ratio 11 to 10                     3.821     3.821     3.821
+v(GP) - v(OUTN) (mV)              -0.234    -0.174    -0.095
+v(GN) - v(OUTP) (mV)              -0.320    -0.184    -0.191
 Replica VSD, 00 (mV)               627.4     612.3     599.7
 Replica VSD, 11 (mV)               627.5     612.5     599.9
 VCM (V)                           0.6277    0.6126    0.6000
 Output common mode (V)            0.6161    0.6012    0.5887
-OTA tail VSD, 00 (mV)              171.5     175.7     179.6
+OTA tail VSD, 00 (mV)              171.5     175.6     179.5
 OTA tail VSD, 11 (mV)              171.2     175.4     179.4
-Input noise (uVrms)                4.351     4.052     3.860  at most 7
-Output noise (uVrms)               398.2     376.2     360.6
+Input noise (uVrms)                4.352     4.053     3.861  at most 7
+Output noise (uVrms)               398.2     376.3     360.6
 Electrode Rs share (uVrms)         0.193     0.193     0.193
 Differential unity gain (Hz)       275.3     365.4     453.9
 Differential margin (deg)           92.5      92.5      92.6  at least 45
 CM unity gain (kHz)                12.50     15.76     18.86
 CM margin (deg)                     70.7      67.9      65.9  at least 45
 CM gain margin (dB)                 39.1      38.6      38.2
-Settling, start 1 (ms)             24.34     18.59     15.10  at most 200
-Settling, start 2 (ms)             24.33     18.62     15.13  at most 200
-Settling, start 3 (ms)             21.43     15.53     11.72  at most 200
-Gain after start 1 (dB)           39.536    39.529    39.520
-Gain after start 2 (dB)           39.535    39.529    39.519
-Gain after start 3 (dB)           39.536    39.529    39.520
+Settling, start 1 (ms)             24.32     18.65     15.14  at most 200
+Settling, start 2 (ms)             24.33     18.59     15.13  at most 200
+Settling, start 3 (ms)             21.48     15.53     11.72  at most 200
+Gain after start 1 (dB)           39.537    39.530    39.521
+Gain after start 2 (dB)           39.538    39.531    39.522
+Gain after start 3 (dB)           39.537    39.531    39.521
 Final output common mode (V)      0.6161    0.6012    0.5887
 ==============================  ========  ========  ========  ============
 
@@ -242,8 +243,9 @@ corners and the four crossings, every block extracted, from ``signoff sim
 crossings/trefa_crossings.toml ac --corner
 tt,slow_cold,fast_hot,ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at
 iref=15n,20n,25n --samples 0``, run once with the band-limiting units at
-38 um and once at 35.5 um. The 35.5 um run gives the same crossing figures as
-the run of section 3.
+38 um and once at 35.5 um, before the blocks were assembled into the macro.
+On the extracted macro (section 3) the same crossings give 210.9 to
+561.3 Hz.
 
 ================  ======  ======  ======  ======  ======  ======
 \                 38 um units             35.5 um units
