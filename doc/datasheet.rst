@@ -15,34 +15,48 @@ IHP SG13G2, for battery-less implantable neural-interface chips. Each input
 is coupled through a 40 pF capacitor to a self-cascode OTA, and a 400 fF
 feedback capacitor with a series-PMOS pseudo-resistor closes the loop to the
 opposite output. The channel gives 39.5 dB from a fraction of a hertz to
-about 320 Hz for 352 nW from one 1.2 V supply. Two select pins set the lower
+about 350 Hz for 352 nW from one 1.2 V supply. Two select pins set the lower
 corner, and a third clears the input capacitors on demand.
 
-Every figure names its run and whether it is extracted, schematic or model.
-Extracted means all five leaf blocks (trefa_ota, trefa_cmfb, trefa_caps,
-trefa_pseudores and trefa_bias) simulated from their Magic extraction, with
-estimated wires between the blocks. The sign-off run is ``signoff run
-signoff/trefa.toml``. No figure in this datasheet comes from silicon.
+The channel is delivered as one hard macro of 550.0 by 348.0 um
+(0.19 mm2). Every figure names its run and whether it is extracted,
+schematic or model. Extracted means the drawn macro ``trefa_channel``
+simulated from its Magic extraction, the wires between its five blocks
+included. The sign-off run is ``signoff run signoff/trefa.toml``. No figure
+in this datasheet comes from silicon.
+
+Sections 7 to 11 and the plots of sections 4 and 8 to 10 come from ``make
+datasheet`` and ``make records`` runs of an earlier state of the design,
+before the blocks were assembled into the macro and before the
+band-limiting capacitors shrank by 13% (TREFA design notes, section 70).
+In those runs every leaf block was simulated from its own extraction, with
+estimated wires between the blocks, although the plot titles say
+"extracted core". They were not rerun on the macro. In the sign-off run
+the smaller band-limiting capacitors raise the upper corner by about 9%
+(321 to 351 Hz at tt), and the curves of those sections move with it.
 
 2. Pins
 =======
 
-The channel's pins are listed in the following table.
+The channel's pins are listed in the following table, in the port order of
+the netlist and the symbol. Every signal pin sits on the macro's edge that
+the table names, and VDD and VSS are the two Metal4 rings round the macro
+(VSS outermost).
 
-======  =========  =================================================================
-Pin     Type       Function
-======  =========  =================================================================
-INP     input      Positive electrode, AC coupled through Cin
-INN     input      Negative electrode, AC coupled through Cin
-OUTP    output     Positive output, drives up to 1 pF (ADC sampling capacitor)
-OUTN    output     Negative output, drives up to 1 pF
-HPSEL0  input      Lower-corner select, bit 0, CMOS level (0 or VDD)
-HPSEL1  input      Lower-corner select, bit 1, CMOS level (0 or VDD)
-SETTLE  input      Fast settle on demand, active high, CMOS level (0 or VDD)
-IREF    input      Reference current, 20 nA drawn from VDD into the pin
-VDD     supply     1.08 to 1.32 V
-VSS     supply     Ground and substrate
-======  =========  =================================================================
+======  =========  ======  =========  ============================================================
+Pin     Type       Edge    Layer      Function
+======  =========  ======  =========  ============================================================
+INP     input      left    TopMetal1  Positive electrode, AC coupled through Cin
+INN     input      left    TopMetal1  Negative electrode, AC coupled through Cin
+OUTP    output     right   TopMetal2  Positive output, drives up to 1 pF (ADC sampling capacitor)
+OUTN    output     right   TopMetal2  Negative output, drives up to 1 pF
+HPSEL0  input      bottom  Metal3     Lower-corner select, bit 0, CMOS level (0 or VDD)
+HPSEL1  input      bottom  Metal3     Lower-corner select, bit 1, CMOS level (0 or VDD)
+SETTLE  input      bottom  Metal3     Fast settle on demand, active high, CMOS level (0 or VDD)
+IREF    input      bottom  Metal3     Reference current, 20 nA (15 to 25 nA) drawn from VDD into the pin
+VDD     supply     ring    Metal4     1.08 to 1.32 V
+VSS     supply     ring    Metal4     Ground and substrate
+======  =========  ======  =========  ============================================================
 
 3. Operating conditions
 =======================
@@ -56,10 +70,16 @@ Condition              Value                  Note
 =====================  =====================  ==================================
 Supply                 1.08 to 1.32 V         1.2 V typical
 Temperature            0 to 70 C              27 C typical
-Reference current      20 nA                  from VDD into IREF
+Reference current      15 to 25 nA            from VDD into IREF, 20 nA typical
 Output load            1 pF per output
 HPSEL, SETTLE levels   0 or VDD               driven through 10 kOhm in benches
 =====================  =====================  ==================================
+
+The reference current may lie anywhere from 15 to 25 nA. The upper corner,
+which follows it most, is judged at 15 and 25 nA at the three corners in the
+sign-off run (section 4), and ``make crossings`` judges every locked row at
+15, 20 and 25 nA at the four crossings (section 6). The other rows of the
+sign-off run are judged at 20 nA.
 
 The lower corner at each HPSEL code (HPSEL1 HPSEL0) is given below, from the
 ac bench of the sign-off run, extracted.
@@ -85,13 +105,15 @@ devices, with the specification's limits beside them.
 =========================================  ============  ======  =========  ========  ======
 Characteristic                             Limit         tt      slow_cold  fast_hot  Unit
 =========================================  ============  ======  =========  ========  ======
-Mid-band gain at 20 Hz                     38.5 to 40.5  39.53   39.49      39.47     dB
-Upper -3 dB corner                         200 to 600    321     344        298       Hz
+Mid-band gain at 20 Hz                     38.5 to 40.5  39.53   39.49      39.48     dB
+Upper -3 dB corner                         200 to 600    351     377        326       Hz
+Upper -3 dB corner, IREF 15 nA             200 to 600    267     288        252       Hz
+Upper -3 dB corner, IREF 25 nA             200 to 600    434     466        399       Hz
 Lower -3 dB corner, HPSEL 00               at most 1     0.174   0.182      0.409     Hz
-Input-referred noise, 1 to 200 Hz          at most 7     4.38    4.08       4.87      uVrms
+Input-referred noise, 1 to 200 Hz          at most 7     4.38    4.08       4.86      uVrms
 10 Hz gain, tone transient                 38.5 to 40.5  39.53   39.46      39.47     dB
 Differential phase margin                  at least 45   92.5    92.8       92.9      deg
-Common-mode phase margin                   at least 45   71.4    71.3       71.3      deg
+Common-mode phase margin                   at least 45   71.5    71.4       71.3      deg
 Settling after a supply ramp, worst start  at most 200   22      26         18        ms
 Output common mode                                       0.457   0.265      0.664     V
 Power                                      at most 500   352                          nW
@@ -121,11 +143,11 @@ each corner is given below.
 =============================================  ============  ======  =========  ========  ====
 Figure                                         Limit         tt      slow_cold  fast_hot  Unit
 =============================================  ============  ======  =========  ========  ====
-CMRR at 50 Hz                                  at least 60   91.7    91.3       91.7      dB
-PSRR at 50 Hz                                  at least 50   86.5    84.6       87.4      dB
-50 Hz residue below the 10 Hz output           at least 30   71.0    69.6       70.0      dB
-OTA tail source-drain voltage, HPSEL 00        at least 150  182.3   159.3      218.3     mV
-OTA tail source-drain voltage, HPSEL 11        at least 150  181.9   159.3      216.9     mV
+CMRR at 50 Hz                                  at least 60   86.5    86.6       86.2      dB
+PSRR at 50 Hz                                  at least 50   89.8    87.4       91.4      dB
+50 Hz residue below the 10 Hz output           at least 30   66.1    64.0       62.8      dB
+OTA tail source-drain voltage, HPSEL 00        at least 150  176.4   151.2      213.5     mV
+OTA tail source-drain voltage, HPSEL 11        at least 150  175.9   151.1      212.2     mV
 =============================================  ============  ======  =========  ========  ====
 
 The PSRR limit is a stretch goal of the specification. The tail rows are the
@@ -141,9 +163,9 @@ are given below.
 =====================================  ==============  ==============  ==============  ====
 Output offset                          tt              slow_cold       fast_hot        Unit
 =====================================  ==============  ==============  ==============  ====
-Mean                                   -0.012          0.001           -0.016          mV
-Standard deviation                     0.397           0.384           0.425           mV
-Least and greatest sample              -1.01, 0.82     -1.00, 0.79     -1.05, 0.79     mV
+Mean                                   0.071           0.080           0.083           mV
+Standard deviation                     0.383           0.377           0.398           mV
+Least and greatest sample              -0.79, 0.94     -0.73, 0.84     -0.84, 0.90     mV
 =====================================  ==============  ==============  ==============  ====
 
 The model draws each instance's offset from these figures (section 12).
@@ -151,15 +173,27 @@ The model draws each instance's offset from these figures (section 12).
 6. Crossings
 ============
 
-With every block extracted, the ac bench was run once at the four crossings
-of the specification's ranges (``signoff sim crossings/trefa_crossings.toml
-ac``, no mismatch samples). At ff_low_hot, ss_high_cold and ss_low_hot the
-gain at 20 Hz lies between 39.48 and 39.53 dB, the upper corner between 249
-and 419 Hz and the lower corner at HPSEL 00 between 0.23 and 0.34 Hz. At
-ff_high_cold ngspice found no operating point, so that crossing is not
-characterised. The noise, loop and start-up benches were not rerun at the
-crossings after the blocks were drawn. The TREFA crossings record holds
-these runs and the earlier ones.
+The specification's ranges also allow four crossings of the corners:
+ff_low_hot (ff, 1.08 V, 70 C, MIM +10%), ss_high_cold (ss, 1.32 V, 0 C,
+MIM -10%), ss_low_hot (ss, 1.08 V, 70 C, MIM +10%) and ff_high_cold (ff,
+1.32 V, 0 C, MIM -10%). ``make crossings`` runs the ac, noise, loop and
+start-up benches at each, at 15, 20 and 25 nA of reference current, on the
+extracted macro with nominal devices. Every locked row holds at every
+crossing and every reference current, with the extremes given below.
+
+=================================  ============  ==================  ====================================
+Figure                             Limit         Range               Worst at
+=================================  ============  ==================  ====================================
+Mid-band gain at 20 Hz             38.5 to 40.5  39.45 to 39.53 dB   ss_low_hot, 25 nA
+Upper -3 dB corner                 200 to 600    210.9 to 561.3 Hz   ff_low_hot 15 nA, ss_high_cold 25 nA
+Lower -3 dB corner, HPSEL 00       at most 1     0.153 to 0.367 Hz   ff_low_hot, 25 nA
+Input-referred noise, 1 to 200 Hz  at most 7     3.86 to 5.32 uVrms  ss_low_hot, 15 nA
+Differential phase margin          at least 45   92.4 to 93.2 deg    ss_high_cold, 15 nA
+Common-mode phase margin           at least 45   65.7 to 78.0 deg    ss_high_cold, 25 nA
+Settling after a supply ramp       at most 200   11.7 to 33.7 ms     ss_low_hot, 15 nA
+=================================  ============  ==================  ====================================
+
+The TREFA crossings record gives every figure of these runs.
 
 7. Supply current by branch
 ===========================
@@ -298,7 +332,10 @@ pseudo-resistor's resistance, white and flicker noise, the output offset and
 the supply current. Cf_eff is Cf plus the OTA's own capacitance from each
 input to the opposite output. The ``model`` bench measures every parameter
 on a bench of its own block at the corner, then compares the model's 20 Hz
-gain with the transistors' (``make model``; every block extracted).
+gain with the transistors' (``make model``). Each block bench, and the
+transistor channel that the model is compared with, takes every block from
+its own extraction, joined by the schematic of the top level with no wires
+between the blocks, because the block benches cannot run inside the macro.
 
 The output offset is the one parameter that no block bench can give,
 because the nominal devices have none. ``make offset`` runs the ``offset``
@@ -320,14 +357,14 @@ OTA input capacitance, Cp                   875     863        898       fF
 Cin                                         40.40   44.36      36.44     pF
 Cf, bank and pseudo-resistor                408.2   448.1      368.2     fF
 Pseudo-resistor, HPSEL 00                   2.14    1.86       0.99      TOhm
-Model gain at 20 Hz                         39.51   39.48      39.45     dB
-Transistor gain at 20 Hz                    39.53   39.49      39.47     dB
-Difference (limit at most 0.3)              0.012   0.010      0.019     dB
-Model upper corner                          324     344        301       Hz
+Model gain at 20 Hz                         39.52   39.48      39.46     dB
+Transistor gain at 20 Hz                    39.53   39.49      39.48     dB
+Difference (limit at most 0.3)              0.012   0.009      0.018     dB
+Model upper corner                          356     379        331       Hz
 Model lower corner, HPSEL 00                0.179   0.188      0.428     Hz
 Model noise, 1 to 200 Hz, no electrodes     4.27    3.99       4.73      uVrms
-Model output offset, mean                   -0.012  0.001      -0.016    mV
-Model output offset, standard deviation     0.397   0.384      0.425     mV
+Model output offset, mean                   0.071   0.080      0.083     mV
+Model output offset, standard deviation     0.383   0.377      0.398     mV
 ==========================================  ======  =========  ========  ======
 
 13. Layout
@@ -350,10 +387,19 @@ trefa_bias       75.6 x 70.3 um     5,315 um2
 Sum                                 143,596 um2
 ===============  =================  ==========
 
-The blocks are not yet assembled into one drawn channel. The README's
-floorplan places them in about 544 by 345 um (0.19 mm2) and gives the
-estimated wires between them, which every channel run includes.
+``layout/trefa_channel.py`` assembles the five blocks into the macro
+``trefa_channel``, 550.0 by 348.0 um (191,400 um2), with straight wires at
+given coordinates and two Metal4 supply rings. GP and GN run side by side
+in Metal3 between the capacitor array and the OTA and pseudo-resistor
+inputs, and no switching net runs beside or across them. The macro passes
+the kit's KLayout DRC with no error and LVS by netgen (502 devices), and
+its planted fault (OUTP and OUTN crossed on their way to the
+pseudo-resistors) is caught by LVS, in ``signoff run
+signoff/trefa_channel.toml``. The wires of the assembly add 409 fF of
+wiring to the blocks' own 3,836 fF. Its input-referred noise, judged on the
+extracted macro in that run, is given in section 8.
 
+.. image:: trefa_channel.png
 .. image:: trefa_ota.png
 .. image:: trefa_cmfb.png
 .. image:: trefa_caps.png

@@ -51,12 +51,12 @@ runs them. The corner parts of these runs come with the corners.
      - A diode replica cannot saturate at femtoamp density, so the lower corner is set by leakage and the codes merge.
      - medium
      - The replica is held about 4 UT below its own VCM-level source by a stronger self-cascode, and a small loop sets its gate.
-     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot --samples 0``, every block extracted: 0.174, 0.801, 3.68 and 14.1 Hz at tt (ratios 4.60, 4.59 and 3.83). At slow_cold the ratios are 4.81, 4.55 and 2.91, within 30%. The first cut's ratios at slow_cold (4.4, 2.6 and 1.4) are of the pseudo-resistors before the attempts of the TREFA lower-corner selection, section 2, which widened the devices and the replica; that cut was not rerun. At fast_hot the ratios are 2.32, 3.50 and 3.59, and at the two hot crossings 01 over 00 lies between 2.11 and 2.67 (``make crossings``, TREFA channel at the crossings, section 3): at 70 C each pseudo-resistor device keeps a conductance that its gate cannot remove, which lifts code 00. That ratio stays open in ``signoff/pending``.
+     - CI's ``signoff run signoff/trefa.toml``, the macro extracted: 0.174, 0.801, 3.68 and 14.1 Hz at tt (ratios 4.60, 4.59 and 3.83). At slow_cold the ratios are 4.81, 4.55 and 2.91, within 30%. The first cut's ratios at slow_cold (4.4, 2.6 and 1.4) are of the pseudo-resistors before the attempts of the TREFA lower-corner selection, section 2, which widened the devices and the replica; that cut was not rerun. At fast_hot the ratios are 2.32, 3.50 and 3.59, and at the two hot crossings 01 over 00 lies between 2.11 and 2.67 (``make crossings``, TREFA channel at the crossings, section 3): at 70 C each pseudo-resistor device keeps a conductance that its gate cannot remove, which lifts code 00. That ratio stays open in ``signoff/pending``.
    * - DR-6
      - Cgd across Cf and a wrong slope factor move the gain and the upper corner.
      - medium
      - Cf is two 200 fF units and Cin 200 units. The band-limiting capacitors were sized on the simulated gm.
-     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot --samples 0``, every block extracted: 39.53, 39.49 and 39.48 dB, and an upper corner of 352, 378 and 327 Hz. ``make crossings`` runs ac, noise, loop and startup at the four crossings of the specification's ranges with 15, 20 and 25 nA of reference current, every block extracted, and every locked row holds at each of them: gain 39.45 to 39.53 dB, upper corner 211 to 563 Hz, input noise at most 5.32 uVrms, margins of at least 92.4 and 65.7 degrees, settling within 33.8 ms (TREFA channel at the crossings, section 3).
+     - CI's ``signoff run signoff/trefa.toml``, the macro extracted: 39.53, 39.49 and 39.48 dB, and an upper corner of 351, 377 and 326 Hz. ``make crossings`` runs ac, noise, loop and startup at the four crossings of the specification's ranges with 15, 20 and 25 nA of reference current, the macro extracted, and every locked row holds at each of them: gain 39.45 to 39.53 dB, upper corner 210.9 to 561.3 Hz, input noise at most 5.32 uVrms, margins of at least 92.4 and 65.7 degrees, settling within 33.8 ms (TREFA channel at the crossings, section 3).
    * - DR-7
      - NMOS load flicker was missing from the noise budget.
      - medium
@@ -324,3 +324,37 @@ and the controller's output cells from their schematics.
      - medium
      - Each pair sits on the shared tail and reaches the shared nodes through two thick-oxide drain switches; a deselected pair has its drains cut. Crosstalk of one aggressor is a row of the project's own, in the transient and by .ac.
      - ``muxbuf_pull`` at tt: -102.3 dB. ``muxbuf_leak``: a deselected pair leaks 0.0012 pA at tt and 0.100 pA at fast_hot. ``array_xtalk`` at tt: -69.37 dB at 200 Hz and -77.26 dB at 50 Hz from one aggressor, met; nine in phase -51.62 dB, reported. ``array_scan``, channel 0 stepped alone: -58.67 dB at tt, -58.82 dB at slow_cold and -51.43 dB at fast_hot, missed and open: every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every channel and falling over about a millisecond, which the buffer's own pull does not explain.
+
+8. Review of the drawn channel
+==============================
+
+The channel was rerun with every leaf block extracted at tt and at the four
+crossings of the specification's ranges, with benches written for the
+review. Its findings and the runs that cover them are listed below.
+Extracted here means the drawn macro ``trefa_channel`` simulated from its
+Magic extraction, the wires between its blocks included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-21
+     - At ff, 1.32 V, 0 C every bench of the channel stopped before its first point with every block extracted, although the circuit has its operating point there.
+     - high
+     - Every channel bench includes ``benches/start.spice``, which solves the operating point once at gmin 1e-16 and gives OUTP, OUTN and VCM of that solution as nodesets for the solution at the configuration's gmin of 1e-18, at which every figure is taken. The array benches with SETTLE low take the same start on their twenty outputs (``benches/array_start.spice``). The circuit is unchanged (TREFA design notes, sections 67 and 71).
+     - ``make crossings`` on the extracted macro: ac, noise, loop and startup give every figure at all four crossings at 15, 20 and 25 nA of reference current, ff_high_cold among them, and every locked row holds (TREFA crossings record). In CI's ``signoff run signoff/trefa.toml`` every one of the 30 mismatch samples of the ac bench converges at each corner, the tt sample that had taken ngspice's fallback with the macro (TREFA design notes, section 63) among them. ``array_cmrr`` at slow_cold, which ran past 30 minutes without the start, takes about 470 s.
+   * - DR-22
+     - With 20 nA of reference current the upper corner spanned 249 to 441 Hz over the crossings, and 192 to 513 Hz from 15 to 25 nA, below the 200 to 600 Hz window at 15 nA.
+     - high
+     - The band-limiting MIM units shrank from 38 to 35.5 um (13% less capacitance), which centres the upper corner in its window. The reference current is a parameter of the benches' fixture, and the datasheet states the window of 15 to 25 nA.
+     - CI's ``signoff run signoff/trefa.toml``, rows of the project's own: the upper corner at 15 nA is 267, 288 and 252 Hz and at 25 nA 434, 466 and 399 Hz at tt, slow_cold and fast_hot, all met. ``make crossings``: 210.9 Hz (ff_low_hot, 15 nA) to 561.3 Hz (ss_high_cold, 25 nA). Every other row is still met, and the known miss of the HPSEL 01 to 00 ratio at fast_hot is unchanged (2.32).
+   * - DR-23
+     - Once the channel is one drawn macro, LVS finds nothing drawn to match the three well-junction estimates and the nine estimated wire capacitors of ``trefa_channel``.
+     - medium
+     - ``trefa_channel`` lost its wire estimates, which the drawn wires replace, and its well-junction estimates, which moved to the schematic-only bench ``wells``. Wells on femtoamp nodes stay forbidden, which the drawing keeps.
+     - CI's ``signoff run signoff/trefa_channel.toml``: zero DRC errors, LVS match, noise 4.38, 4.08 and 4.86 uVrms at the three corners, and the crossed-output fault caught by LVS. ``make wells`` (schematic, fast_hot): the wells on OUTP and OUTN leak 0.327 pA each against the 74.2 nA of an OTA output branch, and the well on VCM 0.833 pA against the 11.54 nA of the VCM stack. They move VCM by -5.9 uV and the outputs by -7.1 and -5.1 uV.

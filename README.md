@@ -67,11 +67,11 @@ input is driven through a Randles electrode model and each output carries
 
 - Schematic: `make schematic` (`signoff sim signoff/trefa.toml` over every
   row's bench with `--schematic`), the whole channel on its schematic, with
-  the estimated wires between the blocks.
-- Extracted: `signoff run signoff/trefa.toml`, with all five leaf blocks
-  (trefa_ota, trefa_cmfb, trefa_caps, trefa_pseudores and trefa_bias)
-  simulated from their extraction (Magic, capacitance) and the estimated
-  wires between the blocks.
+  no wire loads between the blocks.
+- Extracted: `signoff run signoff/trefa.toml` in CI, with the channel
+  simulated from the Magic extraction (capacitance) of the drawn macro, the
+  wires between its five blocks included. The loop bench opens both loops
+  between the blocks, so it takes each block from its own extraction.
 - Model: `make model`, the real-number model with parameters from block
   benches at each corner, every block extracted. Its noise leaves out the
   electrodes, and its power is its supply current at 1.2 V.
@@ -80,37 +80,43 @@ All three runs are of the design at the commit that holds this table.
 
 | Figure | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Model tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.39 | 39.35 | 39.53 | 39.49 | 39.47 | 39.51 | 39.48 | 39.45 | dB |
-| Upper -3 dB corner | 200 to 600 | 338 | 361 | 316 | 321 | 344 | 298 | 324 | 344 | 301 | Hz |
-| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.149 | 0.153 | 0.388 | 0.174 | 0.182 | 0.409 | 0.179 | 0.188 | 0.428 | Hz |
-| Input-referred noise, 1 to 200 Hz | at most 7 | 4.30 | 4.01 | 4.76 | 4.38 | 4.08 | 4.87 | 4.27 | 3.99 | 4.73 | uVrms |
-| CMRR at 50 Hz, worst of 30 samples | at least 60 | 92.6 | 92.1 | 92.9 | 91.7 | 91.3 | 91.7 |  | |  | dB |
-| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 86.7 | 84.5 | 88.0 | 86.5 | 84.6 | 87.4 |  | |  | dB |
+| Gain at 20 Hz | 38.5 to 40.5 | 39.42 | 39.39 | 39.35 | 39.53 | 39.49 | 39.48 | 39.52 | 39.48 | 39.46 | dB |
+| Upper -3 dB corner | 200 to 600 | 374 | 400 | 349 | 351 | 377 | 326 | 356 | 379 | 331 | Hz |
+| Lower -3 dB corner, HPSEL 00 | at most 1 | 0.150 | 0.153 | 0.388 | 0.174 | 0.182 | 0.409 | 0.179 | 0.188 | 0.428 | Hz |
+| Input-referred noise, 1 to 200 Hz | at most 7 | 4.29 | 4.01 | 4.75 | 4.38 | 4.08 | 4.86 | 4.27 | 3.99 | 4.73 | uVrms |
+| CMRR at 50 Hz, worst of 30 samples | at least 60 | 92.6 | 92.1 | 92.9 | 86.5 | 86.6 | 86.2 |  | |  | dB |
+| PSRR at 50 Hz, worst of 30 samples | at least 50 (stretch) | 86.9 | 84.6 | 88.2 | 89.8 | 87.4 | 91.4 |  | |  | dB |
 | Power | at most 500 | 352 | | | 352 | | | 352 | |  | nW |
 | 10 Hz gain, tone transient | 38.5 to 40.5 | 39.42 | 39.35 | 39.35 | 39.53 | 39.46 | 39.47 |  | |  | dB |
-| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 66.0 | 62.6 | 63.1 | 71.0 | 69.6 | 70.0 |  | |  | dB |
+| 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 66.0 | 62.6 | 63.1 | 66.1 | 64.0 | 62.8 |  | |  | dB |
 | Phase margin, differential loop | at least 45 | 93.5 | 93.7 | 94.0 | 92.5 | 92.8 | 92.9 |  | |  | deg |
-| Phase margin, common-mode loop | at least 45 | 71.5 | 71.3 | 71.6 | 71.4 | 71.3 | 71.3 |  | |  | deg |
+| Phase margin, common-mode loop | at least 45 | 71.7 | 71.4 | 71.7 | 71.5 | 71.4 | 71.3 |  | |  | deg |
 | Settling after a supply ramp, worst start | at most 200 | 21 | 25 | 17 | 22 | 26 | 18 |  | |  | ms |
 | 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.35 | 39.33 | 39.53 | 39.46 | 39.45 |  | |  | dB |
-| 10 Hz gain change after a SETTLE pulse | at most 1 | not run (see below) | 0.001 | 0.019 | 0.004 | 0.001 | 0.013 |  | |  | dB |
-| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 181.8 | 158.0 | 218.2 | 182.3 | 159.3 | 218.3 |  | |  | mV |
-| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 181.3 | 157.8 | 216.6 | 181.9 | 159.3 | 216.9 |  | |  | mV |
+| 10 Hz gain change after a SETTLE pulse | at most 1 | not measured | not measured | not measured | 0.005 | 0.001 | 0.012 |  | |  | dB |
+| Upper -3 dB corner at 15 nA of IREF | 200 to 600 | 284 | 305 | 270 | 267 | 288 | 252 |  | |  | Hz |
+| Upper -3 dB corner at 25 nA of IREF | 200 to 600 | 462 | 494 | 427 | 434 | 466 | 399 |  | |  | Hz |
+| OTA tail VSD, HPSEL 00, worst of 30 samples | at least 150 | 181.8 | not measured | 218.2 | 176.4 | 151.2 | 213.5 |  | |  | mV |
+| OTA tail VSD, HPSEL 11, worst of 30 samples | at least 150 | 181.3 | not measured | 216.6 | 175.9 | 151.1 | 212.2 |  | |  | mV |
 | Lower corner ratio, HPSEL 01 to 00 | 2.8 to 5.2 | 4.54 | 4.77 | 2.22 | 4.60 | 4.81 | 2.32 |  | |  | |
-| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.57 | 4.55 | 3.39 | 4.59 | 4.55 | 3.50 |  | |  | |
-| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.91 | 2.95 | 3.61 | 3.82 | 2.91 | 3.58 |  | |  | |
+| Lower corner ratio, HPSEL 10 to 01 | 2.8 to 5.2 | 4.58 | 4.55 | 3.39 | 4.59 | 4.55 | 3.50 |  | |  | |
+| Lower corner ratio, HPSEL 11 to 10 | 2.8 to 5.2 | 3.92 | 2.96 | 3.62 | 3.83 | 2.91 | 3.59 |  | |  | |
 
-The last six rows are the project's own. Power is judged at tt only. The
-ratio of the lower corners at HPSEL 01 and 00 misses at fast_hot, because at
-70 C each pseudo-resistor device keeps a conductance that its gate cannot
-remove, which lifts code 00 (TREFA lower-corner selection, section 2, holds
-the three attempts). It stands in `signoff/pending`, and `make schematic`
-exits non-zero while the ratio misses. On the schematic at tt the settle
-transient stopped at 'timestep too small' as SETTLE rose, so that row was not
-measured there. The same deck runs to the end on the extracted blocks at
-every corner (TREFA design notes, section 44). The model row takes its
-parameters from block benches with every block extracted, and differs from
-the transistors by 0.012, 0.010 and 0.019 dB at tt, slow_cold and fast_hot.
+The last eight rows are the project's own. Power is judged at tt only. The ratio of the lower corners at HPSEL 01
+and 00 misses at fast_hot, because at 70 C each pseudo-resistor device keeps
+a conductance that its gate cannot remove, which lifts code 00 (TREFA
+lower-corner selection, section 2, holds the three attempts). It stands in
+`signoff/pending`, and `make schematic` exits non-zero while the ratio
+misses. Three schematic cells were not measured, and are listed in
+`signoff/pending` (key `schematic_runs`). On the schematic the settle
+transient stopped at 'timestep too small' at every corner, and mismatch
+sample 9 at slow_cold lost its operating point at HPSEL 10 (ngspice's
+transient fallback), so that run gave no figures and the tail rows there
+were not judged. The other 29 samples give 158.0 and 157.8 mV. The
+extracted runs of both benches converged at every corner and sample. The
+model takes its parameters from block benches with every block extracted,
+and differs from the transistors by 0.012, 0.009 and 0.018 dB at tt,
+slow_cold and fast_hot.
 
 ## 3. Drawn blocks
 
