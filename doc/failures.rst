@@ -626,9 +626,10 @@ VCM at 0.457 V, the outputs at 0.448 V and a tail VSD of 197 mV, so the
 circuit has its operating point and the solver loses it, as at the ff,
 1.32 V, 0 C crossing (TREFA design review, DR-21). With each block extracted
 on its own, samples 1 and 2 converge, but the flat netlist of the macro
-draws other mismatch values for the same seed. It is not mended: the ac
-bench still takes its operating point without the first solution at a
-larger gmin that DR-21 asks for.
+draws other mismatch values for the same seed. The start of section 67,
+a first solution at gmin 1e-16 whose outputs and VCM become nodesets,
+mends it: in CI's sign-off run on the macro, sample 2 gives a tail VSD of
+193.4 mV at tt, and no run of the channel takes the transient fallback.
 
 64. A model offset of zero from the nominal devices
 ===================================================
