@@ -37,10 +37,11 @@ At ff_high_cold, with every block extracted, ngspice's own gmin stepping
 loses the operating point at the configuration's gmin of 1e-18, although
 the circuit has one there. Every channel bench therefore includes
 ``benches/start.spice``, which solves the operating point once at gmin
-1e-15 and gives the two outputs of that solution to the solver as nodesets.
-The bench's own analyses then run at gmin 1e-18. Before a transient that
-starts from zero, the startup and settle_ramp benches set both nodesets to
-0 V. The experiments behind the start are in TREFA design notes, section 61.
+1e-16 and gives the two outputs and VCM of that solution to the solver as
+nodesets, and the loop bench carries the same lines. The bench's own
+analyses then run at gmin 1e-18. Before a transient that starts from zero,
+the startup and settle_ramp benches set the nodesets to 0 V. The
+experiments behind the start are in TREFA design notes, section 61.
 
 3. Results
 ==========
@@ -56,7 +57,7 @@ extraction (Magic, capacitance). The level above them was
 well-junction estimates (on OUTP, OUTN and VCM) and its nine estimated wire
 capacitors, and the loop bench places the same blocks and estimates itself.
 Each output carries 1 pF, and each input is driven through the Randles
-electrode model. The run took 1,083 s of CPU and 550 s of wall time on two
+electrode model. The run took 1,223 s of CPU and 621 s of wall time on two
 cores.
 
 Every locked row holds at every crossing and every reference current. The
@@ -75,20 +76,20 @@ Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
 Gain at 20 Hz (dB)                39.488    39.497    39.497  38.5 to 40.5
 Upper corner (Hz)                  211.4     273.6     335.3  200 to 600
-Lower corner, 00 (Hz)             0.3088    0.3368    0.3665  at most 1
-Lower corner, 01 (Hz)             0.6517    0.7778    0.9031
+Lower corner, 00 (Hz)             0.3088    0.3367    0.3665  at most 1
+Lower corner, 01 (Hz)             0.6517    0.7778    0.9030
 Lower corner, 10 (Hz)              2.164     2.714     3.262
 Lower corner, 11 (Hz)              7.643     9.750    11.836
-Ratio 01 to 00                     2.110     2.309     2.464
-Ratio 10 to 01                     3.320     3.490     3.612
+Ratio 01 to 00                     2.111     2.310     2.464
+Ratio 10 to 01                     3.320     3.489     3.612
 Ratio 11 to 10                     3.532     3.592     3.629
-v(GP) - v(OUTN) (mV)              -1.263    -1.119    -1.033
-v(GN) - v(OUTP) (mV)              -1.236    -1.102    -0.989
+v(GP) - v(OUTN) (mV)              -1.282    -1.124    -1.026
+v(GN) - v(OUTP) (mV)              -1.240    -1.146    -1.030
 Replica VSD, 00 (mV)               454.4     438.2     424.3
 Replica VSD, 11 (mV)               455.1     438.6     424.6
 VCM (V)                           0.4563    0.4395    0.4254
 Output common mode (V)            0.4431    0.4265    0.4126
-OTA tail VSD, 00 (mV)              219.0     223.0     226.8
+OTA tail VSD, 00 (mV)              219.0     223.0     226.9
 OTA tail VSD, 11 (mV)              217.8     221.9     225.9
 Input noise (uVrms)                5.184     4.834     4.596  at most 7
 Output noise (uVrms)               460.5     438.8     421.7
@@ -118,14 +119,14 @@ Figure                             15 nA     20 nA     25 nA  Locked row
 Gain at 20 Hz (dB)                39.532    39.530    39.525  38.5 to 40.5
 Upper corner (Hz)                  351.7     459.2     563.1  200 to 600
 Lower corner, 00 (Hz)             0.1743    0.2305    0.2854  at most 1
-Lower corner, 01 (Hz)             0.8499    1.1163    1.3781
-Lower corner, 10 (Hz)              4.027     5.278     6.504
+Lower corner, 01 (Hz)             0.8497    1.1163    1.3781
+Lower corner, 10 (Hz)              4.028     5.278     6.504
 Lower corner, 11 (Hz)             15.450    20.233    24.904
-Ratio 01 to 00                     4.875     4.843     4.829
-Ratio 10 to 01                     4.739     4.728     4.720
+Ratio 01 to 00                     4.875     4.843     4.828
+Ratio 10 to 01                     4.740     4.728     4.720
 Ratio 11 to 10                     3.836     3.834     3.829
-v(GP) - v(OUTN) (mV)              -0.223    -0.173    -0.173
-v(GN) - v(OUTP) (mV)              -0.262    -0.153    -0.104
+v(GP) - v(OUTN) (mV)              -0.260    -0.193    -0.172
+v(GN) - v(OUTP) (mV)              -0.259    -0.149    -0.080
 Replica VSD, 00 (mV)               522.3     506.8     493.8
 Replica VSD, 11 (mV)               522.5     506.9     494.0
 VCM (V)                           0.5223    0.5067    0.4938
@@ -166,13 +167,13 @@ Lower corner, 11 (Hz)              7.477     9.733    11.918
 Ratio 01 to 00                     2.331     2.518     2.669
 Ratio 10 to 01                     3.442     3.605     3.720
 Ratio 11 to 10                     3.594     3.651     3.680
-v(GP) - v(OUTN) (mV)              -1.236    -1.041    -0.912
-v(GN) - v(OUTP) (mV)              -1.232    -1.049    -0.925
+v(GP) - v(OUTN) (mV)              -1.266    -1.064    -0.901
+v(GN) - v(OUTP) (mV)              -1.209    -1.051    -0.907
 Replica VSD, 00 (mV)               359.6     341.2     326.0
 Replica VSD, 11 (mV)               359.8     341.5     326.3
 VCM (V)                           0.3599    0.3415    0.3263
 Output common mode (V)            0.3520    0.3336    0.3184
-OTA tail VSD, 00 (mV)              208.7     213.5     218.1
+OTA tail VSD, 00 (mV)              208.7     213.6     218.1
 OTA tail VSD, 11 (mV)              207.5     212.5     217.3
 Input noise (uVrms)                5.320     4.969     4.738  at most 7
 Output noise (uVrms)               477.5     453.5     434.7
@@ -201,20 +202,20 @@ Figure                             15 nA     20 nA     25 nA  Locked row
 ==============================  ========  ========  ========  ============
 Gain at 20 Hz (dB)                39.528    39.532    39.532  38.5 to 40.5
 Upper corner (Hz)                  286.8     380.7     473.2  200 to 600
-Lower corner, 00 (Hz)             0.1531    0.2045    0.2557  at most 1
-Lower corner, 01 (Hz)             0.7589    1.0067    1.2524
+Lower corner, 00 (Hz)             0.1531    0.2047    0.2556  at most 1
+Lower corner, 01 (Hz)             0.7586    1.0066    1.2526
 Lower corner, 10 (Hz)              3.630     4.807     5.969
-Lower corner, 11 (Hz)             13.874    18.367    22.812
-Ratio 01 to 00                     4.956     4.924     4.898
-Ratio 10 to 01                     4.784     4.775     4.766
+Lower corner, 11 (Hz)             13.874    18.368    22.812
+Ratio 01 to 00                     4.955     4.919     4.900
+Ratio 10 to 01                     4.785     4.775     4.765
 Ratio 11 to 10                     3.822     3.821     3.822
-v(GP) - v(OUTN) (mV)              -0.289    -0.251    -0.146
-v(GN) - v(OUTP) (mV)              -0.369    -0.298    -0.193
+v(GP) - v(OUTN) (mV)              -0.332    -0.251    -0.245
+v(GN) - v(OUTP) (mV)              -0.331    -0.187    -0.150
 Replica VSD, 00 (mV)               627.4     612.3     599.7
 Replica VSD, 11 (mV)               627.5     612.5     599.9
 VCM (V)                           0.6277    0.6126    0.6000
 Output common mode (V)            0.6161    0.6012    0.5887
-OTA tail VSD, 00 (mV)              171.5     175.7     179.6
+OTA tail VSD, 00 (mV)              171.5     175.6     179.6
 OTA tail VSD, 11 (mV)              171.2     175.4     179.4
 Input noise (uVrms)                4.351     4.052     3.860  at most 7
 Output noise (uVrms)               398.2     376.2     360.6
@@ -237,13 +238,15 @@ Final output common mode (V)      0.6161    0.6012    0.5887
 =========================================
 
 The upper corner follows the OTA's tail current, which the bias takes from
-the reference current. The table below gives it in hertz at the three signed-off
-corners and the four crossings, every block extracted, from ``signoff sim
-crossings/trefa_crossings.toml ac --corner
-tt,slow_cold,fast_hot,ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at
-iref=15n,20n,25n --samples 0``, run once with the band-limiting units at
-38 um and once at 35.5 um. The 35.5 um run gives the same crossing figures as
-the run of section 3.
+the reference current. The table below gives it in hertz at the three
+signed-off corners and the four crossings, every block extracted. The
+38 um figures are from ``signoff sim crossings/trefa_crossings.toml ac
+--corner tt,slow_cold,fast_hot,ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold
+--at iref=15n,20n,25n --samples 0`` on the design with 38 um units and the
+start of section 2. The 35.5 um figures at the crossings are from the run of
+section 3, and at the three corners from the nominal runs of ``signoff sim
+signoff/trefa.toml ac --corner tt,slow_cold,fast_hot``, whose rows at 15
+and 25 nA run the ac bench there too.
 
 ================  ======  ======  ======  ======  ======  ======
 \                 38 um units             35.5 um units

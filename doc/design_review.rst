@@ -51,12 +51,12 @@ runs them. The corner parts of these runs come with the corners.
      - A diode replica cannot saturate at femtoamp density, so the lower corner is set by leakage and the codes merge.
      - medium
      - The replica is held about 4 UT below its own VCM-level source by a stronger self-cascode, and a small loop sets its gate.
-     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot --samples 0``, every block extracted: 0.174, 0.801, 3.68 and 14.1 Hz at tt (ratios 4.60, 4.59 and 3.83). At slow_cold the ratios are 4.81, 4.55 and 2.91, within 30%. The first cut's ratios at slow_cold (4.4, 2.6 and 1.4) are of the pseudo-resistors before the attempts of the TREFA lower-corner selection, section 2, which widened the devices and the replica; that cut was not rerun. At fast_hot the ratios are 2.32, 3.50 and 3.59, and at the two hot crossings 01 over 00 lies between 2.11 and 2.67 (``make crossings``, TREFA channel at the crossings, section 3): at 70 C each pseudo-resistor device keeps a conductance that its gate cannot remove, which lifts code 00. That ratio stays open in ``signoff/pending``.
+     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot``, every block extracted, nominal run: 0.174, 0.801, 3.68 and 14.1 Hz at tt (ratios 4.60, 4.59 and 3.83). At slow_cold the ratios are 4.81, 4.55 and 2.91, within 30%. The first cut's ratios at slow_cold (4.4, 2.6 and 1.4) are of the pseudo-resistors before the attempts of the TREFA lower-corner selection, section 2, which widened the devices and the replica; that cut was not rerun. At fast_hot the ratios are 2.32, 3.50 and 3.59, and at the two hot crossings 01 over 00 lies between 2.11 and 2.67 (``make crossings``, TREFA channel at the crossings, section 3): at 70 C each pseudo-resistor device keeps a conductance that its gate cannot remove, which lifts code 00. That ratio stays open in ``signoff/pending``.
    * - DR-6
      - Cgd across Cf and a wrong slope factor move the gain and the upper corner.
      - medium
      - Cf is two 200 fF units and Cin 200 units. The band-limiting capacitors were sized on the simulated gm.
-     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot --samples 0``, every block extracted: 39.53, 39.49 and 39.48 dB, and an upper corner of 352, 378 and 327 Hz. ``make crossings`` runs ac, noise, loop and startup at the four crossings of the specification's ranges with 15, 20 and 25 nA of reference current, every block extracted, and every locked row holds at each of them: gain 39.45 to 39.53 dB, upper corner 211 to 563 Hz, input noise at most 5.32 uVrms, margins of at least 92.4 and 65.7 degrees, settling within 33.8 ms (TREFA channel at the crossings, section 3).
+     - ``signoff sim signoff/trefa.toml ac --corner tt,slow_cold,fast_hot``, every block extracted, nominal run: 39.53, 39.49 and 39.48 dB, and an upper corner of 352, 378 and 327 Hz. ``make crossings`` runs ac, noise, loop and startup at the four crossings of the specification's ranges with 15, 20 and 25 nA of reference current, every block extracted, and every locked row holds at each of them: gain 39.45 to 39.53 dB, upper corner 211 to 563 Hz, input noise at most 5.32 uVrms, margins of at least 92.4 and 65.7 degrees, settling within 33.8 ms (TREFA channel at the crossings, section 3).
    * - DR-7
      - NMOS load flicker was missing from the noise budget.
      - medium

@@ -617,22 +617,48 @@ with its operating point alone, showed the following.
 
 The nodesets are therefore taken from a solution, never from a fixed guess.
 Every channel bench includes ``benches/start.spice``, whose own control
-block runs before the bench's: it solves the operating point at gmin 1e-15,
-passes OUTP and OUTN to the nodesets by ``alterparam``, and calls ``reset``,
-which restores the configuration's options (gmin 1e-18) and clears the
-saves, so every bench saves its nodes after it. ngspice 45 reads an
-``.include`` inside ``.control`` and runs the control blocks in the order of
-the deck. The bench then converges at the crossing with and without the
-well-junction estimates, at 15, 20 and 25 nA of reference current, in
-about 20 s.
+block runs before the bench's: it solves the operating point at a larger
+gmin, passes chosen nodes to their nodesets by ``alterparam``, and calls
+``reset``, which restores the configuration's options (gmin 1e-18) and
+clears the saves, so every bench saves its nodes after it. ngspice 45 reads
+an ``.include`` inside ``.control`` and runs the control blocks in the order
+of the deck.
 
-At the three signed-off corners the figures that rest on femtoamp currents
-moved within the operating point's own tolerance (relative 1e-4 of about
-0.46 V at tt). v(GP) - v(OUTN) at tt went from -0.558 to -0.490 mV; at a
-relative tolerance of 1e-5 both starts give -0.494 and -0.501 mV. At 1e-6
-gmin stepping failed from either start, and the transient fallback again
-returned the outputs at 11 mV. Noise and both loops were unchanged in every
-printed digit.
+The first form of the start took its first solution at gmin 1e-15. In
+``make crossings`` that solution failed at ff_high_cold with 15 nA of
+reference current, and the transient fallback left both outputs at 6 mV and
+VCM at 0.24 V. The bench's own operating point still converged from those
+nodesets, but only by chance. At that point the first solution failed at
+gmin 1e-15, 1e-14, 1e-13 and 1e-12 alike, with 0.45 or 0.6 V nodesets or
+none, and converged at 1e-16. Over the three corners and the four crossings
+at 15, 20 and 25 nA, a first solution at 1e-16 converged at every one of the
+21 points without the fallback. The start now solves at gmin 1e-16, and it
+stops the run with an error when either output of its first solution lies
+within 0.1 V of a rail, since only the fallback leaves it there.
+
+With nodesets on the outputs alone, the ac bench's 30 mismatch samples at
+slow_cold then lost sample 27: its first solution converged, but the
+operating point at 1e-18 fell to the transient fallback, with VCM at
+0.16 V instead of 0.26 V, where the same sample converges without any
+nodeset. The operating point alone was then run for the 21 points above
+and the ac bench's 90 samples at the three corners. With nodesets on OUTP,
+OUTN and VCM, or on OUTP, OUTN and IREF, every one of the 111 converged
+without the fallback, and with the outputs alone all but that sample. The
+loop bench at ff_high_cold told the two apart: with OUTP, OUTN and IREF its
+first solution failed at 15 nA and its operating point at 20 nA, while with
+OUTP, OUTN and VCM both converged at 15, 20 and 25 nA.
+
+The failures point at the kit's isolbox: without the three estimates the
+deck converges, and when a start from zero failed (section 63) ngspice
+named the isolbox's inner diode as the trouble. Each isolbox holds six diodes between its shorted isosub and NWell
+terminals, one of them with a 500 kOhm series resistance and so an internal
+node, and ngspice starts every diode at its critical voltage, far in
+forward bias, whatever the nodes around it hold. The start therefore holds
+the three nodes that carry the estimates (OUTP, OUTN and VCM) while
+Newton's iteration begins. The loop bench places the
+blocks itself, so it carries the same lines on its own VCM net. The benches
+then converge at the crossing with and without the well-junction
+estimates, at 15, 20 and 25 nA, the ac bench in about 20 s.
 
 62. Noise plots renumbered by the start
 =======================================
@@ -651,7 +677,7 @@ ramp of the startup bench at ss, 1.32 V, 0 C stopped at 'timestep too
 small' at 15 and 25 nA of reference current. A transient with ``uic``
 begins each node that has a nodeset at that nodeset, so the outputs started
 at their operating point with the supply at 0 V. The startup and settle_ramp
-benches now set both nodesets to 0 V, and reset, after their operating
+benches now set every nodeset to 0 V, and reset, after their operating
 point and before the starts from zero. Every node then begins at 0 V as
 before. At tt the startup bench gives the figures of the bench without the
 start to every printed digit, and settle_ramp's errors from its operating
