@@ -725,15 +725,15 @@ first solution failed at 15 nA and its operating point at 20 nA, while with
 OUTP, OUTN and VCM both converged at 15, 20 and 25 nA.
 
 The failures point at the kit's isolbox: without the three estimates the
-deck converges, and when a start from zero failed (section 69) ngspice
-named the isolbox's inner diode as the trouble. Each isolbox holds six
-diodes between its shorted isosub and NWell terminals, one of them with a 500 kOhm series resistance and so an internal
-node, and ngspice starts every diode at its critical voltage, far in
-forward bias, whatever the nodes around it hold. The start therefore holds
-the three nodes that carry the estimates (OUTP, OUTN and VCM) while
-Newton's iteration begins. The loop bench places the
-blocks itself, so it carries the same lines on its own VCM net. The benches
-then converge at the crossing with and without the well-junction
+deck converges, and when a start from zero failed (section 69) ngspice named
+the isolbox's inner diode as the trouble. Each isolbox holds six diodes
+between its shorted isosub and NWell terminals, one of them with a 500 kOhm
+series resistance and so an internal node, and ngspice starts every diode at
+its critical voltage, far in forward bias, whatever the nodes around it
+hold. The start therefore holds the three nodes that carry the estimates
+(OUTP, OUTN and VCM) while Newton's iteration begins. The loop bench places
+the blocks itself, so it carries the same lines on its own VCM net. The
+benches then converge at the crossing with and without the well-junction
 estimates, at 15, 20 and 25 nA, the ac bench in about 20 s.
 
 68. Noise plots renumbered by the start
