@@ -790,3 +790,20 @@ gmin 1e-15 with the configuration's tolerance of 1e-4, and one at gmin
 1e-12, each lost a tt mismatch sample. With the start, ``array_cmrr``
 takes about 470 s of CPU at slow_cold (nominal run), where a sample took 1,100 to
 1,200 s before the macro.
+
+72. The array's CMRR bench in CI with the macro
+===============================================
+
+In ``.ci/run`` on a clean clone with the array start of section 71, which
+seeds only the twenty channel outputs, ``array_cmrr`` gave no value in 6 of
+its 15 runs, and ``signoff run signoff/trefa_array.toml`` failed. Mismatch
+sample 5 at tt lost the bench's own operating point at gmin 1e-18 after a
+good first solution (gmin stepping and source stepping failed, and the
+transient fallback ran past 30 minutes). The five samples at slow_cold each
+solved the first solution and then spent the rest of their 30 minutes in
+the gmin stepping of the bench's operating point, on a machine that ran
+eight benches at once; the nominal run alone had taken 469 s. Samples 1 to
+3 at tt, tried alone before, had converged. The channel's benches showed
+the same loss with nodesets on the outputs alone (section 67), and held
+every sample once VCM was seeded as well, so the array start now seeds each
+channel's VCM too. The fix is not yet proven over every sample in CI.

@@ -313,25 +313,25 @@ edges.
 
 ### 4.1 Results
 
-Every figure below is from `signoff sim signoff/trefa_array.toml BENCH
---corner tt` (with the corner named where it is another), run on the design
-at the commit that holds this table. In these runs the channels' five leaf
-blocks are simulated from their extraction (Magic, capacitance), and the
-distributor, the buffer and the controller's output cells from their
-schematics, with the estimated wires of section 4.3. The mismatch row is the
-worst of 5 fixed-seed samples. `signoff run signoff/trefa_array.toml` runs
-every row at the three corners in CI.
+Every figure below is from the `signoff run signoff/trefa_array.toml` of
+the last CI run (section 5), at tt unless a corner is named. In that run
+each channel is simulated from the extraction (Magic, capacitance) of the
+drawn macro, and the distributor, the buffer and the controller's output
+cells from their schematics, with the estimated wires of section 4.3. The
+mismatch row is the worst of 5 fixed-seed samples. The arrays' CMRR bench
+of that run lacked its start on each channel's VCM (TREFA design notes,
+section 72).
 
 | Row | Figure | Limit | tt | Bench |
 |---|---|---|---|---|
-| array_function_typical_low, array_function_low | Gain of the weakest channel, from its samples at the ADC driver | at least 38.5 | 39.48 (channel 3) | array_scan |
-| array_function_typical_high, array_function_high | Gain of the strongest channel, from its samples at the ADC driver | at most 40.5 | 39.54 (channel 2) | array_scan |
+| array_function_typical_low, array_function_low | Gain of the weakest channel, from its samples at the ADC driver | at least 38.5 | 39.50 | array_scan |
+| array_function_typical_high, array_function_high | Gain of the strongest channel, from its samples at the ADC driver | at most 40.5 | 39.56 | array_scan |
 | array_power | Power over a scanned frame, controller clocked, reference current included | at most 5000 | 3705 | array_scan |
-| array_cmrr | CMRR at 50 Hz of the worst channel, worst of 5 samples | at least 60 (stretch 70) | 83.27 | array_cmrr |
+| array_cmrr | CMRR at 50 Hz of the worst channel, worst of 5 samples | at least 60 (stretch 70) | 86.53 (samples 1 to 4; sample 5 gave no value) | array_cmrr |
 | array_noise | Input-referred noise of channel 0 through the buffer, 1 to 200 Hz, electrodes included, from .noise | at most 7 | 4.39 | array_noise |
-| array_crosstalk (project's own) | Largest output of another channel over channel 0's, channel 0's electrode driven, at 10, 50 and 200 Hz | at most -60 | -69.37 (200 Hz); -77.26 at 50 Hz | array_xtalk |
-| (reported) | The same with nine channels driven in phase | none | -51.62 | array_xtalk |
-| array_mux_crosstalk (project's own) | Largest change of an unstepped channel's sample over channel 0's, channel 0 stepped alone | at most -60 | **-58.67, missed** (channel 1) | array_scan |
+| array_crosstalk (project's own) | Largest output of another channel over channel 0's, channel 0's electrode driven, at 10, 50 and 200 Hz | at most -60 | -69.17 | array_xtalk |
+| (reported) | The same with nine channels driven in phase | none | reported by the bench, not typed here | array_xtalk |
+| array_mux_crosstalk (project's own) | Largest change of an unstepped channel's sample over channel 0's, channel 0 stepped alone | at most -60 | **-59.09, missed** | array_scan |
 | muxbuf_settle_first | Error 37.5 us after SEL moves onto a pair parked since the operating point, 0.25 V step | at most 0.05 | 0.00094 | muxbuf_settle |
 | muxbuf_settle | Worst error 37.5 us after SEL moves, 0.25 V step, both buffers | at most 0.05 | 0.00074 | muxbuf_settle |
 | muxbuf_range_low, muxbuf_range_high | The same onto the lowest and the highest channel output of the corner | at most 0.05 | 0.00074, 0.00050 | muxbuf_settle |
@@ -347,34 +347,31 @@ every row at the three corners in CI.
 Units: dB for gains, CMRR and crosstalk, nW for power, uVrms for noise, %
 of the step for settling, pA for leakage, nA for currents.
 
-`array_scan` was also run once at the other two corners with the same deck
-(`--corner slow_cold`, `--corner fast_hot`):
+The same run gave the following figures at the other two corners.
 
 | Figure | Limit | slow_cold | fast_hot |
 |---|---|---|---|
-| Gain of the weakest channel | at least 38.5 | 39.45 | 39.38 |
-| Gain of the strongest channel | at most 40.5 | 39.50 | 39.45 |
-| Power over the scanned frame (judged at tt only) | at most 5000 | 3453 | 4146 |
-| Multiplexer crosstalk, channel 0 stepped alone | at most -60 | -58.82, missed | -51.43, missed |
+| Gain of the weakest channel | at least 38.5 | 39.46 | 39.41 |
+| Gain of the strongest channel | at most 40.5 | 39.51 | 39.47 |
+| Multiplexer crosstalk, channel 0 stepped alone | at most -60 | -57.76, missed | -52.39, missed |
+| CMRR at 50 Hz, worst of 5 samples | at least 60 | no value (section 5) | 87.73 |
+| Input-referred noise of channel 0 | at most 7 | 4.09 | 4.87 |
+| Crosstalk, one aggressor | at most -60 | -71.80 | -67.20 |
 
-In CI's `signoff run signoff/trefa_array.toml` (section 5), on the same
-design, the other rows at slow_cold and fast_hot are all met: CMRR 82.98 and
-83.41 dB (worst of 5 samples), noise 4.09 and 4.87 uVrms, one-aggressor
-crosstalk -71.99 and -67.42 dB, buffer settling at most 0.0054% and 0.0195%
-of the step (first round 0.0055% and 0.0193%), buffer gain error 0.00071
+The buffer rows are met at both corners: settling at most 0.0054% and
+0.0195% of the step (first round 0.0055% and 0.0193%), gain error 0.00071
 and 0.0031 dB, and pull of the previous channel -103.1 dB at both.
 
 The gain rows hold at both corners. The multiplexer crosstalk misses at
 every corner and stands in `signoff/pending`. After channel 0 steps alone,
-every unstepped channel's sample moves by 15 to 33 uV at tt, alike in every
-channel and falling over about a millisecond, not only in the channel
+every unstepped channel's sample moved by 15 to 33 uV at tt before the
+macro, alike in every channel and falling over about a millisecond, not only in the channel
 sampled next; the buffer's own pull of the previous channel is -102 dB
 (`muxbuf_pull`). At fast_hot each channel's quiet output also drifts by
 about 13 uV in 100 us while the frames are scanned. Each channel's gain is
 taken from each of its samples in the frame after its step, 2.14 to 2.64 ms
 after it, where the upper corner's settling still leaves the gain up to
-about 0.05 dB low: channel 2, sampled twice in that frame, reads 39.49 and
-39.54 dB. The other rows of section 4 stay open as listed in
+about 0.05 dB low. The other rows of section 4 stay open as listed in
 `signoff/pending`: the controller's OpenROAD flow and its slack come with
 the drawn array, and `scan_gates` stops on a clock edge at slow_cold
 (TREFA design notes, section 57).
@@ -480,13 +477,18 @@ python3-pil for the datasheet plot script and its tests), checks that the
 EDA tools (Yosys and Icarus among them) and the kit are on the machine, and
 calls `make test`.
 
-`.ci/run` on a clean clone with an empty HOME took 2,397 s of wall time
-(40 minutes) and 15,569 s of CPU time (259 minutes) on an 8-core machine,
-measured with `/usr/bin/time` around the whole script; 181 of those CPU
-minutes are the array's benches (section 4.4). That is over CI's aim of 30
-minutes on 8 cores and about 200 CPU minutes, and a 2-core machine would
-need about 130 minutes, past CI's 120-minute cut. It stands open in
-`signoff/pending` (key `ci_time`).
+The last `.ci/run` on a clean clone with an empty HOME, measured with
+`/usr/bin/time` around the whole script on an 8-core machine, took 4,510 s
+of wall time (75 minutes) and 23,758 s of CPU time (396 minutes), and
+exited 2. Every block configuration and `signoff/trefa_channel.toml`
+signed off with SIGNOFF PASS, and the channel ended SIGNOFF OPEN, but
+`signoff run signoff/trefa_array.toml` failed, because `array_cmrr` gave
+no value in 6 of its 15 runs (TREFA design notes, section 72). That run
+was of the commit before the array start seeded each channel's VCM, and
+was not repeated. The same CI before the macro took 40 minutes and 259 CPU
+minutes and passed. Both are over CI's aim of 30 minutes on 8 cores and
+about 200 CPU minutes, and the CI time stands open in `signoff/pending`
+(key `ci_time`).
 
 The other targets are listed in the following table. None of them runs in
 CI on its own; `make test` builds the two netlists, and the sign-off runs the
