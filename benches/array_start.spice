@@ -5,7 +5,7 @@
 * its block runs first. With SETTLE low the array's operating point at gmin
 * 1e-18 fails gmin and source stepping at slow_cold, and the transient
 * fallback runs past 30 minutes. A first solution at gmin 1e-16 gives every
-* channel's outputs as nodesets, and reset restores the configuration's
+* channel's outputs and VCM as nodesets, and reset restores the configuration's
 * options for the bench. Reset also clears every save, so the bench's saves
 * must follow it. The first solution takes the benches' relative tolerance
 * of 1e-3, because at 1e-4 it missed a tt sample, as did gmin 1e-12.

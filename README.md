@@ -431,7 +431,7 @@ neighbouring wires is not estimated.
 
 The CPU time of each array bench at each corner, from the `Total analysis
 time` that each deck prints, in the `signoff run signoff/trefa_array.toml`
-of the CI run below (seconds; array_cmrr gives the range over its five
+of the last CI run before the channel was drawn as one macro (seconds; array_cmrr gives the range over its five
 samples, each a run of its own):
 
 | Bench | tt | slow_cold | fast_hot |
