@@ -5,7 +5,7 @@
 * its block runs first. With SETTLE low the array's operating point at gmin
 * 1e-18 fails gmin and source stepping at slow_cold, and the transient
 * fallback runs past 30 minutes. A first solution at gmin 1e-16 gives every
-* channel's outputs and VCM as nodesets, and reset restores the configuration's
+* channel's outputs as nodesets, and reset restores the configuration's
 * options for the bench. Reset also clears every save, so the bench's saves
 * must follow it. The first solution takes the benches' relative tolerance
 * of 1e-3, because at 1e-4 it missed a tt sample, as did gmin 1e-12.
@@ -15,13 +15,11 @@
 .param start_p3=0.45 start_n3=0.45 start_p4=0.45 start_n4=0.45 start_p5=0.45 start_n5=0.45
 .param start_p6=0.45 start_n6=0.45 start_p7=0.45 start_n7=0.45 start_p8=0.45 start_n8=0.45
 .param start_p9=0.45 start_n9=0.45
-.param start_v0=0.45 start_v1=0.45 start_v2=0.45 start_v3=0.45 start_v4=0.45 start_v5=0.45 start_v6=0.45 start_v7=0.45 start_v8=0.45 start_v9=0.45
 .nodeset v(xarr.outp0)={start_p0} v(xarr.outn0)={start_n0} v(xarr.outp1)={start_p1} v(xarr.outn1)={start_n1}
 .nodeset v(xarr.outp2)={start_p2} v(xarr.outn2)={start_n2} v(xarr.outp3)={start_p3} v(xarr.outn3)={start_n3}
 .nodeset v(xarr.outp4)={start_p4} v(xarr.outn4)={start_n4} v(xarr.outp5)={start_p5} v(xarr.outn5)={start_n5}
 .nodeset v(xarr.outp6)={start_p6} v(xarr.outn6)={start_n6} v(xarr.outp7)={start_p7} v(xarr.outn7)={start_n7}
 .nodeset v(xarr.outp8)={start_p8} v(xarr.outn8)={start_n8} v(xarr.outp9)={start_p9} v(xarr.outn9)={start_n9}
-.nodeset v(xarr.xch0.vcm)={start_v0} v(xarr.xch1.vcm)={start_v1} v(xarr.xch2.vcm)={start_v2} v(xarr.xch3.vcm)={start_v3} v(xarr.xch4.vcm)={start_v4} v(xarr.xch5.vcm)={start_v5} v(xarr.xch6.vcm)={start_v6} v(xarr.xch7.vcm)={start_v7} v(xarr.xch8.vcm)={start_v8} v(xarr.xch9.vcm)={start_v9}
 
 .control
 set num_threads=1
@@ -67,25 +65,5 @@ let start_p = v(xarr.outp9)
 alterparam start_p9 = $&start_p
 let start_n = v(xarr.outn9)
 alterparam start_n9 = $&start_n
-let start_v = v(xarr.xch0.vcm)
-alterparam start_v0 = $&start_v
-let start_v = v(xarr.xch1.vcm)
-alterparam start_v1 = $&start_v
-let start_v = v(xarr.xch2.vcm)
-alterparam start_v2 = $&start_v
-let start_v = v(xarr.xch3.vcm)
-alterparam start_v3 = $&start_v
-let start_v = v(xarr.xch4.vcm)
-alterparam start_v4 = $&start_v
-let start_v = v(xarr.xch5.vcm)
-alterparam start_v5 = $&start_v
-let start_v = v(xarr.xch6.vcm)
-alterparam start_v6 = $&start_v
-let start_v = v(xarr.xch7.vcm)
-alterparam start_v7 = $&start_v
-let start_v = v(xarr.xch8.vcm)
-alterparam start_v8 = $&start_v
-let start_v = v(xarr.xch9.vcm)
-alterparam start_v9 = $&start_v
 reset
 .endc

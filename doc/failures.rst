@@ -805,5 +805,9 @@ the gmin stepping of the bench's operating point, on a machine that ran
 eight benches at once; the nominal run alone had taken 469 s. Samples 1 to
 3 at tt, tried alone before, had converged. The channel's benches showed
 the same loss with nodesets on the outputs alone (section 67), and held
-every sample once VCM was seeded as well, so the array start now seeds each
-channel's VCM too. The fix is not yet proven over every sample in CI.
+every sample once VCM was seeded as well. Seeding each channel's VCM in the
+array start as well (``signoff sim signoff/trefa_array.toml array_cmrr
+--corner tt --samples 5``) mended sample 5 at tt but lost sample 3 the same
+way, and the slow_cold samples were still in gmin stepping after 18
+minutes, so that change was taken back. The bench stays without a start
+that holds every sample, and CI fails on it.

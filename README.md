@@ -318,9 +318,7 @@ the last CI run (section 5), at tt unless a corner is named. In that run
 each channel is simulated from the extraction (Magic, capacitance) of the
 drawn macro, and the distributor, the buffer and the controller's output
 cells from their schematics, with the estimated wires of section 4.3. The
-mismatch row is the worst of 5 fixed-seed samples. The arrays' CMRR bench
-of that run lacked its start on each channel's VCM (TREFA design notes,
-section 72).
+mismatch row is the worst of 5 fixed-seed samples.
 
 | Row | Figure | Limit | tt | Bench |
 |---|---|---|---|---|
@@ -483,9 +481,9 @@ of wall time (75 minutes) and 23,758 s of CPU time (396 minutes), and
 exited 2. Every block configuration and `signoff/trefa_channel.toml`
 signed off with SIGNOFF PASS, and the channel ended SIGNOFF OPEN, but
 `signoff run signoff/trefa_array.toml` failed, because `array_cmrr` gave
-no value in 6 of its 15 runs (TREFA design notes, section 72). That run
-was of the commit before the array start seeded each channel's VCM, and
-was not repeated. The same CI before the macro took 40 minutes and 259 CPU
+no value in 6 of its 15 runs (TREFA design notes, section 72). Seeding each
+channel's VCM as well was tried after that run and lost another tt sample
+(TREFA design notes, section 72), so the array benches are as in that run. The same CI before the macro took 40 minutes and 259 CPU
 minutes and passed. Both are over CI's aim of 30 minutes on 8 cores and
 about 200 CPU minutes, and the CI time stands open in `signoff/pending`
 (key `ci_time`).
