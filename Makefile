@@ -14,6 +14,8 @@ BLOCKS     := trefa_caps trefa_pseudores trefa_bias
 GDS        := $(CORE_GDS) $(BLOCKS:%=build/gds/%.gds)
 CHANNEL    := build/gds/trefa_channel.gds
 CORNERS    := tt slow_cold fast_hot
+# Wall and CPU time of a run, into the file named after it
+CPU_TIME   := /usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o
 
 export PYTHON_EXE
 
@@ -53,7 +55,7 @@ schematic: layout
 # ranges, with 15, 20 and 25 nA of reference current. The CPU time goes
 # beside the run folder, which signoff empties first.
 crossings: layout
-	/usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/crossings.cpu \
+	$(CPU_TIME) build/crossings.cpu \
 	  $(SIGNOFF) sim $(CROSSINGS) ac noise loop startup \
 	    --corner ff_low_hot,ss_high_cold,ss_low_hot,ff_high_cold --at iref=15n,20n,25n \
 	    --samples 0 -j 4 --out build/crossings; status=$$?; \
@@ -80,7 +82,7 @@ datasheet-runs: $(SHEET_RUNS)
 $(SHEET_RUNS):
 	@mkdir -p build/sheet
 	@run=$(word 2,$(subst -, ,$@))_$(word 3,$(subst -, ,$@)); \
-	/usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/sheet/$$run.cpu \
+	$(CPU_TIME) build/sheet/$$run.cpu \
 	  $(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$@)) --corner $(word 3,$(subst -, ,$@)) \
 	    --samples 0 --out build/sheet/$$run > build/sheet/$$run.log 2>&1; status=$$?; \
 	echo "== $$run"; cat build/sheet/$$run.log build/sheet/$$run.cpu; exit $$status
@@ -234,7 +236,7 @@ model: layout
 offset: layout
 	mkdir -p build/offset
 	for corner in $(CORNERS); do \
-	  /usr/bin/time -f "wall_s = %e\nuser_s = %U\nsys_s = %S" -o build/offset/$$corner.cpu \
+	  $(CPU_TIME) build/offset/$$corner.cpu \
 	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 2 \
 	      --out build/offset/$$corner || exit 1; \
 	  cat build/offset/$$corner.cpu; \
