@@ -8,9 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-# ngspice's "rusage time" counts the CPU time of every analysis so far, so
-# the last line is the whole run.
+# ngspice's "rusage time" counts the CPU time of every analysis of the
+# circuit loaded so far, so a circuit's last line is its whole time. A deck
+# that loads a circuit again (reset or source, each announced by a line
+# "Circuit: <title>") starts the count again, so the run's time is the sum
+# of each circuit's last line.
 LINE = re.compile(r"^Total analysis time \(seconds\) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
+CIRCUIT = re.compile(r"^Circuit: ")
 
 
 class TimeError(Exception):
@@ -22,12 +26,25 @@ def cpu_seconds(path):
         text = Path(path).read_text()
     except OSError as error:
         raise TimeError(f"{path} can't be read: {error.strerror}")
-    values = [float(match.group(1)) for match in map(LINE.match, text.splitlines()) if match]
-    if not values:
+    lasts = []
+    last = None
+    for line in text.splitlines():
+        if CIRCUIT.match(line):
+            if last is not None:
+                lasts.append(last)
+            last = None
+            continue
+        match = LINE.match(line)
+        if match:
+            last = float(match.group(1))
+    if last is not None:
+        lasts.append(last)
+    if not lasts:
         raise TimeError(f"{path} holds no 'Total analysis time' line; the deck must run 'rusage time'")
-    if values[-1] <= 0.0:
-        raise TimeError(f"{path} gives an analysis time of {values[-1]} s")
-    return values[-1]
+    for value in lasts:
+        if value <= 0.0:
+            raise TimeError(f"{path} gives an analysis time of {value} s")
+    return sum(lasts)
 
 
 def main():

@@ -346,8 +346,8 @@ Magic extraction, the wires between its blocks included.
    * - DR-21
      - At ff, 1.32 V, 0 C every bench of the channel stopped before its first point with every block extracted, although the circuit has its operating point there.
      - high
-     - Every channel bench includes ``benches/start.spice``, which solves the operating point once at gmin 1e-16 and gives OUTP, OUTN and VCM of that solution as nodesets for the solution at the configuration's gmin of 1e-18, at which every figure is taken. The array benches with SETTLE low take the same start on their twenty outputs (``benches/array_start.spice``). The circuit is unchanged (TREFA design notes, sections 67 and 71).
-     - ``make crossings`` on the extracted macro: ac, noise, loop and startup give every figure at all four crossings at 15, 20 and 25 nA of reference current, ff_high_cold among them, and every locked row holds (TREFA crossings record). In CI's ``signoff run signoff/trefa.toml`` every one of the 30 mismatch samples of the ac bench converges at each corner, the tt sample that had taken ngspice's fallback with the macro (TREFA design notes, section 63) among them. ``array_cmrr`` at slow_cold, which ran past 30 minutes without the start, takes about 470 s.
+     - Every channel bench includes ``benches/start.spice``, which solves the operating point once at gmin 1e-16 and gives OUTP, OUTN and VCM of that solution as nodesets for the solution at the configuration's gmin of 1e-18, at which every figure is taken. The array benches with SETTLE low (``benches/array_start.spice``) seed every node of the array from their first solution and load the expanded circuit with those nodesets, because seeding chosen nets left mismatch samples in failed gmin stepping. The circuit is unchanged (TREFA design notes, sections 67, 71 to 73).
+     - ``make crossings`` on the extracted macro: ac, noise, loop and startup give every figure at all four crossings at 15, 20 and 25 nA of reference current, ff_high_cold among them, and every locked row holds (TREFA crossings record). In CI's ``signoff run signoff/trefa.toml`` every one of the 30 mismatch samples of the ac bench converges at each corner, the tt sample that had taken ngspice's fallback with the macro (TREFA design notes, section 63) among them. ``array_cmrr`` with the array start (``signoff sim signoff/trefa_array.toml array_cmrr --samples 5``, each corner): every one of the 15 samples converges, the operating points of its two analyses without gmin stepping: worst channel 86.53 to 88.27 dB at tt, 85.42 to 87.51 dB at slow_cold and 87.71 to 89.18 dB at fast_hot, in 142 to 197, 420 to 667 and 142 to 185 s of CPU a sample. ``array_xtalk`` and ``array_noise`` with the same start give their figures at the three corners.
    * - DR-22
      - With 20 nA of reference current the upper corner spanned 249 to 441 Hz over the crossings, and 192 to 513 Hz from 15 to 25 nA, below the 200 to 600 Hz window at 15 nA.
      - high

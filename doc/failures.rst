@@ -809,5 +809,59 @@ every sample once VCM was seeded as well. Seeding each channel's VCM in the
 array start as well (``signoff sim signoff/trefa_array.toml array_cmrr
 --corner tt --samples 5``) mended sample 5 at tt but lost sample 3 the same
 way, and the slow_cold samples were still in gmin stepping after 18
-minutes, so that change was taken back. The bench stays without a start
-that holds every sample, and CI fails on it.
+minutes, so that change was taken back. The bench stayed without a start
+that holds every sample, and CI failed on it (mended in section 73).
+
+73. The array's operating point seeded at every node
+====================================================
+
+Four more starts were tried on ``array_cmrr`` (``signoff sim
+signoff/trefa_array.toml array_cmrr --samples 5``), each from the first
+solution at gmin 1e-16.
+
+- Nodesets on each channel's ten nets (outputs, reference current, VCM,
+  GP, GN, VCMFB, IBP, IBPC and IREP, a hundred in all): samples 1, 2, 4
+  and 5 at tt converged, each operating point still by gmin stepping, and
+  sample 3 at tt failed gmin and source stepping.
+- The same with a conductance of 1e-18 S from every node to ground
+  (``option gshunt=1e-18``) for the bench's operating points: sample 3 at
+  tt failed the same way.
+- Nodesets on every node (6,191 nodes, written by ``wrnodev``) at the first
+  solution of sample 3 at tt: the operating point at gmin 1e-18 converged
+  without any stepping. Subsets of them did not: the channels' 530 named
+  nets alone, or the 100 nets above with every node outside the channels,
+  or the named nets with the controller's nodes but without the buffer's
+  and the distributor's, each fell back to gmin stepping. In the first
+  solution 43 inner nodes of the controller's cells sat away from both
+  rails, at 0.05 to 0.2 V or near 1.0 V, as nodes that only leakage sets
+  do.
+
+No fixed list of nets can name every node of the extracted macro and of
+the synthesised controller, so ``benches/array_start.spice`` now writes
+every node voltage of the first solution and the expanded circuit
+(``listing r``) into the run folder, joins them with each ``.ic`` made a
+``.nodeset``, and loads that circuit with ``source``. The expanded circuit
+carries each device's mismatch draw as a number: sample 1 at tt gave
+87.2559 dB from the loaded circuit against 87.2604 dB from the bench's
+own, every channel within 0.03 dB, the difference the tolerance of 1e-3
+leaves. ``listing r`` drops ``.temp``, so the start reads the temperature
+from a probe source (``temper``) and sets it again; the loaded circuit ran
+at 0 C at slow_cold. A first try of ``source`` with two files failed,
+since ngspice joins them in a temporary folder under HOME, which may be
+missing, so one ``sed`` pass writes one file.
+
+The first solution at slow_cold took about 10 minutes of CPU with the
+Sparse solver (708 s for the whole of sample 1) and still more than 6
+minutes at gmin 1e-14 or 1e-12. With KLU it took about 2 minutes (163 to
+202 s for the whole of each of the five samples at slow_cold), but at tt sample 1 its
+gmin and source stepping failed and ngspice went on to its transient
+fallback (stopped after 8 minutes in it), where Sparse had found the first solution in each of 33 runs
+over the three corners, that sample among them. KLU also can't hold a nodeset on a node without a diagonal entry
+(with it the loaded circuit's analyses failed, and the CMRR read 0 dB).
+The start therefore keeps Sparse. The bench's own two operating points now
+converge without stepping, and a sample at tt takes about 3 minutes of
+CPU, as before the macro.
+
+ngspice's ``rusage time`` counts the analyses of the loaded circuit only,
+so the start prints the first circuit's time before the load, and
+``benches/cpu_time.py`` adds the last figure of each circuit.

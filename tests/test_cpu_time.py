@@ -46,3 +46,36 @@ def test_missing_log_fails(tmp_path):
     status, output = run(tmp_path / "no_such.log")
     assert status != 0
     assert "can't be read" in output
+
+def test_each_circuit_counts(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run at tt, 1.2 v, 27 c\n"
+                   "Total analysis time (seconds) = 30.5\n"
+                   "Total analysis time (seconds) = 90.25\n"
+                   "Circuit: * expanded deck of * run at tt, 1.2 v, 27 c\n"
+                   "Total analysis time (seconds) = 100.5\n"
+                   "Total elapsed time (seconds) = 230.0\n")
+    status, output = run(log)
+    assert status == 0, output
+    assert output.strip() == "cpu_s = 190.750"
+
+
+def test_circuit_without_time_adds_nothing(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: first\n"
+                   "No. of Data Rows : 1\n"
+                   "Circuit: second\n"
+                   "Total analysis time (seconds) = 100.5\n")
+    status, output = run(log)
+    assert status == 0, output
+    assert output.strip() == "cpu_s = 100.500"
+
+
+def test_zero_time_of_any_circuit_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: first\n"
+                   "Total analysis time (seconds) = 0\n"
+                   "Circuit: second\n"
+                   "Total analysis time (seconds) = 100.5\n")
+    status, output = run(log)
+    assert status != 0
