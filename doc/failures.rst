@@ -858,9 +858,14 @@ gmin and source stepping failed and ngspice went on to its transient
 fallback (stopped after 8 minutes in it), where Sparse had found the first solution in each of 33 runs
 over the three corners, that sample among them. KLU also can't hold a nodeset on a node without a diagonal entry
 (with it the loaded circuit's analyses failed, and the CMRR read 0 dB).
-The start therefore keeps Sparse. The bench's own two operating points now
-converge without stepping, and a sample at tt takes about 3 minutes of
-CPU, as before the macro.
+The start therefore keeps Sparse. With it, ``signoff sim
+signoff/trefa_array.toml array_cmrr --samples 5`` at each corner gave a
+value in all 15 runs, the bench's own two operating points without
+stepping: the worst channel's CMRR was 86.53 to 88.27 dB at tt, 85.42 to
+87.51 dB at slow_cold and 87.71 to 89.18 dB at fast_hot, in 142 to 197,
+420 to 667 and 142 to 185 s of CPU a sample. ``array_xtalk`` gave -69.17,
+-71.80 and -67.20 dB and ``array_noise`` 4.39, 4.09 and 4.87 uVrms at tt,
+slow_cold and fast_hot with the same start, as before it.
 
 ngspice's ``rusage time`` counts the analyses of the loaded circuit only,
 so the start prints the first circuit's time before the load, and
