@@ -318,7 +318,7 @@ and the controller's output cells from their schematics.
      - The array benches as first planned would cost about five CPU-hours, each run past signoff's 30 minutes.
      - high
      - The controller is clocked only over the scanned frames, with its core in Icarus through d_cosim and its 15 output cells as transistors; the three scanned frames are phases of one transient. The scan integrates at second order with KLU, at an absolute current tolerance of 1e-13 A, because first-order steps spent hundreds of picosecond steps on each output edge (TREFA design notes, sections 55, 56 and 58).
-     - A 2.05 ms slice of ``array_scan`` at first order (0.55 ms of it scanned) took 1,273 s of CPU for 9,465 timepoints, and the whole bench at first order did not finish in 60 minutes at any corner. As built, ``array_scan`` takes 678, 612 and 686 s at tt, slow_cold and fast_hot in CI's ``signoff run``. In the same run ``array_cmrr`` takes 177 to 199 s a sample at tt, 1,108 to 1,208 s at slow_cold and 92 to 109 s at fast_hot (5 samples a corner), and the timed array benches 181 CPU minutes in all. The whole of ``.ci/run`` took 40 minutes of wall time and 259 CPU minutes on 8 cores, over the aim of 30 minutes and about 200 CPU minutes, and stays open (README, section 5); array_cmrr at slow_cold, with two operating points a sample at a relative tolerance of 1e-3, is the largest share (96 minutes).
+     - A 2.05 ms slice of ``array_scan`` at first order (0.55 ms of it scanned) took 1,273 s of CPU for 9,465 timepoints, and the whole bench at first order did not finish in 60 minutes at any corner. As built, with the channel drawn as one macro, ``array_scan`` takes 673, 618 and 696 s at tt, slow_cold and fast_hot in CI's ``signoff run``. In the same run ``array_cmrr`` takes 152 to 177 s a sample at tt, 433 to 653 s at slow_cold and 134 to 159 s at fast_hot (5 samples a corner), and the timed array benches 134 CPU minutes in all (181 before the macro, when each sample found two operating points by gmin stepping). The whole of ``.ci/run`` took 37 minutes of wall time and 231 CPU minutes on 8 cores, over the aim of 30 minutes and about 200 CPU minutes, and stays open (README, section 5); array_cmrr at slow_cold, whose samples each find their first solution at 0 C by gmin stepping, is the largest share (47 minutes).
    * - DR-18
      - A pair that only loses its tail drains its common-source charge into the shared nodes and pulls the next sample about -50 dB toward the previous channel; the reference electrode's Rs adds crosstalk that a step read 2.3 ms later cannot see.
      - medium

@@ -865,7 +865,10 @@ stepping: the worst channel's CMRR was 86.53 to 88.27 dB at tt, 85.42 to
 87.51 dB at slow_cold and 87.71 to 89.18 dB at fast_hot, in 142 to 197,
 420 to 667 and 142 to 185 s of CPU a sample. ``array_xtalk`` gave -69.17,
 -71.80 and -67.20 dB and ``array_noise`` 4.39, 4.09 and 4.87 uVrms at tt,
-slow_cold and fast_hot with the same start, as before it.
+slow_cold and fast_hot with the same start, as before it. In the next
+``.ci/run`` on a clean clone every one of these runs gave the same figures,
+and ``signoff run signoff/trefa_array.toml`` ended SIGNOFF OPEN with only
+the rows of ``signoff/pending`` open.
 
 ngspice's ``rusage time`` counts the analyses of the loaded circuit only,
 so the start prints the first circuit's time before the load, and

@@ -318,14 +318,19 @@ the last CI run (section 5), at tt unless a corner is named. In that run
 each channel is simulated from the extraction (Magic, capacitance) of the
 drawn macro, and the distributor, the buffer and the controller's output
 cells from their schematics, with the estimated wires of section 4.3. The
-mismatch row is the worst of 5 fixed-seed samples.
+mismatch row is the worst of 5 fixed-seed samples. The benches that hold
+SETTLE low (array_cmrr, array_xtalk and array_noise) solve the array once
+at gmin 1e-16, then load its expanded circuit with every node seeded from
+that solution and take their figures at gmin 1e-18 (TREFA design notes,
+section 73); each leaves the seed values in `start_nodes.ic` in its run
+folder.
 
 | Row | Figure | Limit | tt | Bench |
 |---|---|---|---|---|
 | array_function_typical_low, array_function_low | Gain of the weakest channel, from its samples at the ADC driver | at least 38.5 | 39.50 | array_scan |
 | array_function_typical_high, array_function_high | Gain of the strongest channel, from its samples at the ADC driver | at most 40.5 | 39.56 | array_scan |
 | array_power | Power over a scanned frame, controller clocked, reference current included | at most 5000 | 3705 | array_scan |
-| array_cmrr | CMRR at 50 Hz of the worst channel, worst of 5 samples | at least 60 (stretch 70) | 86.53 (samples 1 to 4; sample 5 gave no value) | array_cmrr |
+| array_cmrr | CMRR at 50 Hz of the worst channel, worst of 5 samples | at least 60 (stretch 70) | 86.53 | array_cmrr |
 | array_noise | Input-referred noise of channel 0 through the buffer, 1 to 200 Hz, electrodes included, from .noise | at most 7 | 4.39 | array_noise |
 | array_crosstalk (project's own) | Largest output of another channel over channel 0's, channel 0's electrode driven, at 10, 50 and 200 Hz | at most -60 | -69.17 | array_xtalk |
 | (reported) | The same with nine channels driven in phase | none | reported by the bench, not typed here | array_xtalk |
@@ -352,7 +357,7 @@ The same run gave the following figures at the other two corners.
 | Gain of the weakest channel | at least 38.5 | 39.46 | 39.41 |
 | Gain of the strongest channel | at most 40.5 | 39.51 | 39.47 |
 | Multiplexer crosstalk, channel 0 stepped alone | at most -60 | -57.76, missed | -52.39, missed |
-| CMRR at 50 Hz, worst of 5 samples | at least 60 | no value (section 5) | 87.73 |
+| CMRR at 50 Hz, worst of 5 samples | at least 60 | 85.42 | 87.71 |
 | Input-referred noise of channel 0 | at most 7 | 4.09 | 4.87 |
 | Crosstalk, one aggressor | at most -60 | -71.80 | -67.20 |
 
@@ -428,28 +433,32 @@ neighbouring wires is not estimated.
 ### 4.4 Run time
 
 The CPU time of each array bench at each corner, from the `Total analysis
-time` that each deck prints, in the `signoff run signoff/trefa_array.toml`
-of the last CI run before the channel was drawn as one macro (seconds; array_cmrr gives the range over its five
-samples, each a run of its own):
+time` that each deck prints (summed over both circuits in the benches
+that load a seeded circuit, TREFA design notes, section 73), in the
+`signoff run signoff/trefa_array.toml` of the last CI run (seconds;
+array_cmrr gives the range over its five samples, each a run of its own):
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| array_scan | 678 | 612 | 686 |
-| array_cmrr, each of 5 samples | 177 to 199 | 1,108 to 1,208 | 92 to 109 |
-| array_xtalk | 117 | 378 | 78 |
-| array_noise | 61 | 218 | 45 |
-| scan_gates | 378 | 41 (stopped on a clock edge) | 395 |
+| array_scan | 673 | 618 | 696 |
+| array_cmrr, each of 5 samples | 152 to 177 | 433 to 653 | 134 to 159 |
+| array_xtalk | 130 | 259 | 126 |
+| array_noise | 107 | 233 | 96 |
+| scan_gates | 329 | 36 (stopped on a clock edge) | 343 |
 
 The buffer's benches print no CPU time; in the same run, from the times
-of their files, muxbuf_gain took 11 to 17 s of wall time a corner,
-muxbuf_pull 28 to 30 s and muxbuf_settle 79 to 92 s. Together the timed
-array benches took 10,889 s (181 minutes), of which array_cmrr at
-slow_cold took 5,757 s: each of its samples solves two operating points at
-a relative tolerance of 1e-3, each about ten minutes at 0 C. A 2.05 ms
-slice of `array_scan` at first order (0.55 ms of it scanned) took 1,273 s
-for 9,465 timepoints, and the whole bench at first order did not finish
-within 60 minutes at any corner (TREFA design notes, section 58); at
-second order with KLU it takes about 11 minutes a corner.
+of their files, muxbuf_gain took 11 to 16 s of wall time a corner,
+muxbuf_pull 25 to 30 s and muxbuf_settle 80 to 89 s. Together the timed
+array benches took 8,018 s (134 minutes), of which array_cmrr at slow_cold
+took 2,808 s: each of its samples first solves the array at gmin 1e-16 by
+gmin stepping, most of its time at 0 C, and then its two analyses from
+every node seeded, without stepping. Before the macro the timed benches
+took 10,889 s, array_cmrr at slow_cold 5,757 s with two operating points
+a sample found by gmin stepping. A 2.05 ms slice of `array_scan` at first
+order (0.55 ms of it scanned) took 1,273 s for 9,465 timepoints, and the
+whole bench at first order did not finish within 60 minutes at any corner
+(TREFA design notes, section 58); at second order with KLU it takes about
+11 minutes a corner.
 
 ## 5. Use
 
@@ -476,17 +485,17 @@ EDA tools (Yosys and Icarus among them) and the kit are on the machine, and
 calls `make test`.
 
 The last `.ci/run` on a clean clone with an empty HOME, measured with
-`/usr/bin/time` around the whole script on an 8-core machine, took 4,510 s
-of wall time (75 minutes) and 23,758 s of CPU time (396 minutes), and
-exited 2. Every block configuration and `signoff/trefa_channel.toml`
-signed off with SIGNOFF PASS, and the channel ended SIGNOFF OPEN, but
-`signoff run signoff/trefa_array.toml` failed, because `array_cmrr` gave
-no value in 6 of its 15 runs (TREFA design notes, section 72). Seeding each
-channel's VCM as well was tried after that run and lost another tt sample
-(TREFA design notes, section 72), so the array benches are as in that run. The same CI before the macro took 40 minutes and 259 CPU
-minutes and passed. Both are over CI's aim of 30 minutes on 8 cores and
-about 200 CPU minutes, and the CI time stands open in `signoff/pending`
-(key `ci_time`).
+`/usr/bin/time` around the whole script on an 8-core machine, took 2,192 s
+of wall time (37 minutes) and 13,855 s of CPU time (231 minutes), and
+exited 0. Every block configuration and `signoff/trefa_channel.toml`
+signed off with SIGNOFF PASS, and the channel and the array ended SIGNOFF
+OPEN, each with only the rows of `signoff/pending` open. The run before it,
+on the same macro without the seeded array start, took 75 minutes and 396
+CPU minutes and failed in `array_cmrr` (TREFA design notes, sections 72
+and 73); the same CI before the macro took 40 minutes and 259 CPU minutes.
+The last run is over CI's aim of 30 minutes on 8 cores and about 200 CPU
+minutes, and the CI time stands open in `signoff/pending` (key
+`ci_time`).
 
 The other targets are listed in the following table. None of them runs in
 CI on its own; `make test` builds the two netlists, and the sign-off runs the
