@@ -25,15 +25,12 @@ simulated from its Magic extraction, the wires between its five blocks
 included. The sign-off run is ``signoff run signoff/trefa.toml``. No figure
 in this datasheet comes from silicon.
 
-Sections 7 to 11 and the plots of sections 4 and 8 to 10 come from ``make
-datasheet`` and ``make records`` runs of an earlier state of the design,
-before the blocks were assembled into the macro and before the
-band-limiting capacitors shrank by 13% (TREFA design notes, section 70).
-In those runs every leaf block was simulated from its own extraction, with
-estimated wires between the blocks, although the plot titles say
-"extracted core". They were not rerun on the macro. In the sign-off run
-the smaller band-limiting capacitors raise the upper corner by about 9%
-(321 to 351 Hz at tt), and the curves of those sections move with it.
+The plots of sections 4 and 8 to 10 and the tables of sections 8 to 10
+come from ``make datasheet`` on the extracted macro (``signoff sim
+signoff/trefa.toml BENCH --corner CORNER --samples 0``, nominal devices),
+and the model's noise record of section 8 from ``make records``. Section 7
+comes from ``make model``, whose block benches take each block from its
+own extraction (section 12), and section 11 from the sign-off run in CI.
 
 2. Pins
 =======
@@ -232,7 +229,7 @@ The density from ``.noise`` is given below at three frequencies.
 =========  =====  =========  ========  =======
 Frequency  tt     slow_cold  fast_hot  Unit
 =========  =====  =========  ========  =======
-1 Hz       1865   1783       2027      nV/rtHz
+1 Hz       1866   1783       2027      nV/rtHz
 10 Hz      541    512        590       nV/rtHz
 100 Hz     219    199        249       nV/rtHz
 =========  =====  =========  ========  =======
@@ -251,10 +248,10 @@ the outputs sit at 0.265 V.
 Input peak                  tt      slow_cold  fast_hot  Unit
 ==========================  ======  =========  ========  ====
 1 mV                        0.021   0.126      0.043     %
-2 mV                        0.085   1.72       0.240     %
-3 mV                        0.262   7.09       1.07      %
-5 mV                        4.62    15.1       7.81      %
-7 mV                        12.5    18.1       12.3      %
+2 mV                        0.085   1.73       0.240     %
+3 mV                        0.263   7.10       1.07      %
+5 mV                        4.62    15.1       7.79      %
+7 mV                        12.6    18.1       12.3      %
 10 mV                       18.6    17.6       16.0      %
 Largest input at 1% HD3     3.81    1.73       2.94      mV
 ==========================  ======  =========  ========  ====
@@ -283,8 +280,8 @@ Recovery to within 1 dB         0.2     0.7        0.1       s
 
 The recovery is much faster than the tens of seconds that a femtoamp
 pseudo-resistor current would take. Once an output swings, the
-pseudo-resistor is driven hard on, and at tt v(GP) - v(GN) falls from 26 mV
-to under 1 mV within 31 ms of the step. The remaining time is the decay of the output
+pseudo-resistor is driven hard on, and at tt v(GP) - v(GN) falls from 25 mV
+to under 1 mV within 32 ms of the step's start. The remaining time is the decay of the output
 offset, which is slowest at slow_cold. Steps in the other direction and at
 other codes were not run.
 
@@ -309,10 +306,10 @@ the sign-off run, extracted).
 ==============================================  ======  =========  ========  ====
 Figure                                          tt      slow_cold  fast_hot  Unit
 ==============================================  ======  =========  ========  ====
-10 Hz gain before the step                      39.54   39.47      39.49     dB
+10 Hz gain before the step                      39.54   39.48      39.49     dB
 10 Hz gain 50 to 150 ms after SETTLE falls      39.54   39.48      39.51     dB
-Change (project's limit at most 1)              0.004   0.001      0.013     dB
-Differential output offset after SETTLE         0.46    1.50       2.71      mV
+Change (project's limit at most 1)              0.005   0.001      0.012     dB
+Differential output offset after SETTLE         0.41    1.49       2.74      mV
 ==============================================  ======  =========  ========  ====
 
 The offset left by the switches' charge as they open is a few millivolts, a

@@ -21,7 +21,7 @@ import datasheet_figures as figures  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES   = ("00", "01", "10", "11")
-SOURCE  = "every leaf block extracted, ngspice"
+SOURCE  = "drawn macro extracted, ngspice"
 MODEL_RECORD = ROOT / "build" / "records" / "noise_60s_spectrum.txt"
 
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100

@@ -122,10 +122,10 @@ def test_titles_name_what_was_simulated(runs, tmp_path, monkeypatch):
     monkeypatch.setattr(plot_datasheet, "save", keep_titles)
     assert plot_datasheet.main([str(runs), str(tmp_path), "--model-record", str(tmp_path / "none.txt")]) == 0
     assert len(titles) == len(PLOTS)
-    assert all("(every leaf block extracted, ngspice" in title for title in titles), titles
-    assert not any("core" in title for title in titles)
+    assert all("(drawn macro extracted, ngspice" in title for title in titles), titles
+    assert not any("core" in title or "leaf" in title for title in titles)
 
     titles.clear()
     assert plot_datasheet.main([str(runs), str(tmp_path), "--model-record", str(tmp_path / "none.txt"),
-                                "--source", "the macro extracted, ngspice"]) == 0
-    assert all("(the macro extracted, ngspice" in title for title in titles), titles
+                                "--source", "every leaf block extracted, ngspice"]) == 0
+    assert all("(every leaf block extracted, ngspice" in title for title in titles), titles
