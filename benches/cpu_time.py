@@ -13,8 +13,8 @@ from pathlib import Path
 # that loads a circuit again (reset or source, each announced by a line
 # "Circuit: <title>") starts the count again, so the run's time is the sum
 # of each circuit's last line.
-LINE = re.compile(r"^Total analysis time \(seconds\) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
-CIRCUIT = re.compile(r"^Circuit: ")
+LINE = re.compile(r"^Total analysis time \(seconds\) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+CIRCUIT = re.compile(r"^Circuit: .*$", re.MULTILINE)
 
 
 class TimeError(Exception):
@@ -26,19 +26,8 @@ def cpu_seconds(path):
         text = Path(path).read_text()
     except OSError as error:
         raise TimeError(f"{path} can't be read: {error.strerror}")
-    lasts = []
-    last = None
-    for line in text.splitlines():
-        if CIRCUIT.match(line):
-            if last is not None:
-                lasts.append(last)
-            last = None
-            continue
-        match = LINE.match(line)
-        if match:
-            last = float(match.group(1))
-    if last is not None:
-        lasts.append(last)
+    circuits = [LINE.findall(part) for part in CIRCUIT.split(text)]
+    lasts = [float(values[-1]) for values in circuits if values]
     if not lasts:
         raise TimeError(f"{path} holds no 'Total analysis time' line; the deck must run 'rusage time'")
     for value in lasts:

@@ -47,6 +47,7 @@ def test_missing_log_fails(tmp_path):
     assert status != 0
     assert "can't be read" in output
 
+
 def test_each_circuit_counts(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: * run at tt, 1.2 v, 27 c\n"
