@@ -62,15 +62,21 @@ The channel is specified under the following conditions. Each input is driven
 through a Randles electrode model (12.3 kOhm in series with 17 GOhm parallel
 to 205 nF) and each output is loaded with 1 pF.
 
-=====================  =====================  ==================================
-Condition              Value                  Note
-=====================  =====================  ==================================
-Supply                 1.08 to 1.32 V         1.2 V typical
-Temperature            0 to 70 C              27 C typical
-Reference current      15 to 25 nA            from VDD into IREF, 20 nA typical
-Output load            1 pF per output
-HPSEL, SETTLE levels   0 or VDD               driven through 10 kOhm in benches
-=====================  =====================  ==================================
+=======================  =====================  ==================================
+Condition                Value                  Note
+=======================  =====================  ==================================
+Supply                   1.08 to 1.32 V         1.2 V typical
+Supply ramp, 0 V to VDD  at most 100 ms         power-on fast settle
+Temperature              0 to 70 C              27 C typical
+Reference current        15 to 25 nA            from VDD into IREF, 20 nA typical
+Output load              1 pF per output
+HPSEL, SETTLE levels     0 or VDD               driven through 10 kOhm in benches
+=======================  =====================  ==================================
+
+The power-on fast settle needs VDD to reach its final value within 100 ms.
+After a slower ramp it can let go before VCM is up, and a 0.2 s ramp at
+fast_hot was seen to leave the channel without gain (extracted macro,
+nominal devices, a start-up run outside the sign-off run).
 
 The reference current may lie anywhere from 15 to 25 nA. The upper corner,
 which follows it most, is judged at 15 and 25 nA at the three corners in the
@@ -117,7 +123,10 @@ Power                                      at most 500   352                    
 =========================================  ============  ======  =========  ========  ======
 
 The noise includes both electrodes. Power is judged at tt only and comes
-from the mean supply current of a 50 ms transient.
+from the mean supply current of a 50 ms transient. The settling row covers
+three starts with every node at 0 V: a 100 us supply ramp with the inputs
+at 0 V and at VDD, and a 100 ms ramp with the inputs at 0 V. Settling
+counts from the end of the ramp.
 
 The gain against frequency at the three corners and at the four codes is
 plotted below, from ``make datasheet`` (bench ``ac_curves``, extracted).
@@ -190,7 +199,9 @@ Common-mode phase margin           at least 45   65.7 to 78.0 deg    ss_high_col
 Settling after a supply ramp       at most 200   11.7 to 33.7 ms     ss_low_hot, 15 nA
 =================================  ============  ==================  ====================================
 
-The TREFA crossings record gives every figure of these runs.
+The settling figure covers the three starts of section 4, the 100 us and
+100 ms supply ramps from 0 V. The TREFA crossings record gives every figure
+of these runs.
 
 7. Supply current by branch
 ===========================

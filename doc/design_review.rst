@@ -82,7 +82,7 @@ A second reading of the plan raised the cases below. Each was run as stated.
      - Shown with 1.5 TOhm resistors standing in for the pseudo-resistors: ``settle_ms`` 300 in every start. With the block in place: 21 ms at tt.
    * - 2.2
      - On a 100 ms supply ramp the fast settle ends before VCM exists.
-     - The timer is held discharged below the detector level and while the supply rises faster than about 4 V/s. ``startup`` runs a 100 ms ramp too, timed from its end.
+     - The timer is held discharged below the detector level and while the supply still rises. ``startup`` runs a 100 ms ramp too, timed from its end.
      - Without the ramp hold the 100 ms ramp did not settle at fast_hot (the detector let go at 0.53 V). With it: 17 ms at tt, 31 ms at slow_cold and 8 ms at fast_hot after the end of the ramp.
 
 3. Review of the first channel and the layout plan
@@ -358,3 +358,8 @@ Magic extraction, the wires between its blocks included.
      - medium
      - ``trefa_channel`` lost its wire estimates, which the drawn wires replace, and its well-junction estimates, which moved to the schematic-only bench ``wells``. Wells on femtoamp nodes stay forbidden, which the drawing keeps.
      - CI's ``signoff run signoff/trefa_channel.toml``: zero DRC errors, LVS match, noise 4.38, 4.08 and 4.86 uVrms at the three corners, and the crossed-output fault caught by LVS. ``make wells`` (schematic, fast_hot): the wells on OUTP and OUTN leak 0.327 pA each against the 74.2 nA of an OTA output branch, and the well on VCM 0.833 pA against the 11.54 nA of the VCM stack. They move VCM by -5.9 uV and the outputs by -7.1 and -5.1 uV.
+   * - 8.1
+     - A 0.2 s supply ramp at fast_hot let the fast settle go with the supply near 0.56 V, leaving no gain.
+     - medium
+     - The datasheet limits the ramp to 100 ms.
+     - ``startup``'s 100 ms ramp, in CI's sign-off run.

@@ -102,8 +102,8 @@ only during the window, now take GP and GN to the outputs in under 1 ms.
 
 With the detector alone, a 100 ms supply ramp at fast_hot released the timer
 at 0.53 V, and VCM rose by 0.3 V after the window closed. The timer is now
-also held while the supply rises faster than about 4 V/s, through a
-capacitor from VDD whose current is mirrored onto the timer.
+also held while the supply still rises, through a capacitor from VDD whose
+current is mirrored onto the timer.
 
 12. False operating points
 ==========================

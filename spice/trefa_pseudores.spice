@@ -87,10 +87,10 @@ xct   tmr  VSS  cap_cmim  w=40u  l=40u
 
 * Timer reset while the supply still rises
 * The displacement current of xcr1 and xcr2 beyond one 19.5 pA unit flows in
-* the diode xrd, and xrm mirrors it four times onto the timer. Any ramp
-* faster than about 4 V/s (a 100 ms ramp is 13 V/s) so holds the timer until
-* the supply, and with it VCM, has stopped moving. The detector alone would
-* let go at 0.5 V on a slow ramp at fast_hot.
+* the diode xrd, and xrm mirrors it four times onto the timer. A 100 ms ramp
+* (13 V/s at 1.32 V) so holds the timer until the supply, and with it VCM,
+* has stopped moving. A 0.2 s ramp at fast_hot does not, and the detector
+* alone then lets the timer go near 0.5 V.
 xcr1  VDD  rise  cap_cmim  w=40u  l=40u
 xcr2  VDD  rise  cap_cmim  w=40u  l=40u
 xrd   rise   rise    VSS    VSS   sg13_hv_nmos  w=1u     l=4u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u

@@ -91,7 +91,7 @@ All three runs are of the design at the commit that holds this table.
 | 50 Hz residue below 10 Hz, worst of 5 samples | at least 30 | 66.0 | 62.6 | 63.1 | 66.1 | 64.0 | 62.8 |  | |  | dB |
 | Phase margin, differential loop | at least 45 | 93.5 | 93.7 | 94.0 | 92.5 | 92.8 | 92.9 |  | |  | deg |
 | Phase margin, common-mode loop | at least 45 | 71.7 | 71.4 | 71.7 | 71.5 | 71.4 | 71.3 |  | |  | deg |
-| Settling after a supply ramp, worst start | at most 200 | 21 | 25 | 17 | 22 | 26 | 18 |  | |  | ms |
+| Settling after a 100 us or 100 ms supply ramp from 0 V, worst start | at most 200 | 21 | 25 | 17 | 22 | 26 | 18 |  | |  | ms |
 | 10 Hz gain after start-up | 38.5 to 40.5 | 39.42 | 39.35 | 39.33 | 39.53 | 39.46 | 39.45 |  | |  | dB |
 | 10 Hz gain change after a SETTLE pulse | at most 1 | not measured | not measured | not measured | 0.005 | 0.001 | 0.012 |  | |  | dB |
 | Upper -3 dB corner at 15 nA of IREF | 200 to 600 | 284 | 305 | 270 | 267 | 288 | 252 |  | |  | Hz |
